@@ -1,0 +1,12 @@
+Conversion of one code centre
+
+.param mode=1
+.param code=128
+.param trelease=100n
+.param tstart={trelease + 600n}
+
+.include converter.inc
+
+* INPUT RECORD
+.meas tran iref_pin avg i(vref_meter) from={tstart} to={tstart + 8 * tclk}
+.end

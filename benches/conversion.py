@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Code and code error of one conversion, from the measures in a deck's log."""
+
+import math
+import os
+import re
+import sys
+
+BITS = 8
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_measures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if match:
+            values[match[1].lower()] = match[2]
+    return values
+
+
+def number(values, name):
+    if name not in values:
+        raise MeasureError(f"no measure {name} in the log")
+    if not re.fullmatch(NUMBER, values[name]):
+        raise MeasureError(f"measure {name} is not a number: {values[name]!r}")
+    value = float(values[name])
+    if not math.isfinite(value):
+        raise MeasureError(f"measure {name} is not finite")
+    return value
+
+
+def output_code(values, supply, prefix=""):
+    code = 0
+    for bit in range(BITS):
+        level = number(values, f"{prefix}d{bit}")
+        # a data line caught mid-swing is an error, not a guess
+        if 0.2 * supply < level < 0.8 * supply:
+            raise MeasureError(f"d{bit} sits at {level:.3f} V, between the logic levels")
+        code |= (level > supply / 2) << bit
+    return code
+
+
+def ideal_code(input_current, full_scale):
+    lsb = full_scale / 2**BITS
+    return min(max(math.floor(input_current / lsb), 0), 2**BITS - 1)
+
+
+def evaluate(values, prefix=""):
+    supply = number(values, "supply")
+    full_scale = number(values, "full_scale")
+    input_current = number(values, f"{prefix}iin_pin")
+    if supply <= 0 or full_scale <= 0:
+        raise MeasureError("supply and full scale must be positive")
+    code = output_code(values, supply, prefix)
+    ideal = ideal_code(input_current, full_scale)
+    return {
+        f"{prefix}code": code,
+        f"{prefix}ideal_code": ideal,
+        f"{prefix}code_error_lsb": abs(code - ideal),
+        f"{prefix}input_lsb": input_current / (full_scale / 2**BITS),
+    }
+
+
+def main(arguments):
+    # each --prefix names one conversion of a deck that runs several
+    prefixes = [arguments[index + 1] for index, word in enumerate(arguments[:-1]) if word == "--prefix"]
+    rest = [word for index, word in enumerate(arguments[1:], 1) if word != "--prefix" and arguments[index - 1] != "--prefix"]
+    folder = rest[0] if rest else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        with open(os.path.join(folder, "run.log"), errors="replace") as log:
+            values = read_measures(log.read())
+        figures = {}
+        for prefix in prefixes or [""]:
+            figures |= evaluate(values, prefix)
+    except (OSError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

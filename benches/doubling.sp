@@ -1,0 +1,171 @@
+Doubling error of the memory core
+
+.param mode=1
+.param tclk={mode > 0.5 ? 62.5n : 250n}
+.param scale={mode > 0.5 ? 1 : 0.25}
+.param fullscale={40u*scale}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* BIAS
+ipc1 vdd ipc1 {5u*scale}
+rpc1 ipc1 vss 10meg
+cpc1 ipc1 vss 1p
+ipc2 vdd ipc2 {5u*scale}
+rpc2 ipc2 vss 10meg
+cpc2 ipc2 vss 1p
+ipc3 vdd ipc3 {5u*scale}
+rpc3 ipc3 vss 10meg
+cpc3 ipc3 vss 1p
+ipc4 vdd ipc4 {5u*scale}
+rpc4 ipc4 vss 10meg
+cpc4 ipc4 vss 1p
+inc1 inc1 vss {5u*scale}
+rnc1 inc1 vss 10meg
+cnc1 inc1 vss 1p
+inc2 inc2 vss {5u*scale}
+rnc2 inc2 vss 10meg
+cnc2 inc2 vss 1p
+inc3 inc3 vss {5u*scale}
+rnc3 inc3 vss 10meg
+cnc3 inc3 vss 1p
+inc4 inc4 vss {5u*scale}
+rnc4 inc4 vss 10meg
+cnc4 inc4 vss 1p
+
+* SWITCH DRIVERS
+.subckt driver in out out_b vdd vss
+xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_4
+xinv out vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
+.ends
+
+.subckt transmission a b en en_b vdd vss
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+.ends
+
+* PHASES
+* One period is four CLK phases. Gates close while CLK is high, steering changes after the rising edge
+* and every switch-off comes 1 ns after the switch-on it pairs with.
+vgaf gaf_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*mode} {0*tclk+0.45*tclk} {vdd*mode} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*mode} {1*tclk+0.45*tclk} {vdd*mode} {1*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+rgaf gaf_source gaf_in 1k
+xdrivegaf gaf_in gaf gaf_b vdd vss driver
+vgas gas_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*(1-mode)} {0*tclk+0.45*tclk} {vdd*(1-mode)} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*(1-mode)} {1*tclk+0.45*tclk} {vdd*(1-mode)} {1*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+rgas gas_source gas_in 1k
+xdrivegas gas_in gas gas_b vdd vss driver
+vgbf gbf_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*mode} {0*tclk+0.45*tclk} {vdd*mode} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*mode} {1*tclk+0.45*tclk} {vdd*mode} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2*tclk+0.45*tclk} {vdd*mode} {2*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+rgbf gbf_source gbf_in 1k
+xdrivegbf gbf_in gbf gbf_b vdd vss driver
+vgbs gbs_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*(1-mode)} {0*tclk+0.45*tclk} {vdd*(1-mode)} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*(1-mode)} {1*tclk+0.45*tclk} {vdd*(1-mode)} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2*tclk+0.45*tclk} {vdd*(1-mode)} {2*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+rgbs gbs_source gbs_in 1k
+xdrivegbs gbs_in gbs gbs_b vdd vss driver
+vgpf gpf_source vss pwl(0 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*mode} {1*tclk+0.45*tclk} {vdd*mode} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2*tclk+0.45*tclk} {vdd*mode} {2*tclk+0.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*mode} {3*tclk+0.45*tclk} {vdd*mode} {3*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+rgpf gpf_source gpf_in 1k
+xdrivegpf gpf_in gpf gpf_b vdd vss driver
+vgps gps_source vss pwl(0 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*(1-mode)} {1*tclk+0.45*tclk} {vdd*(1-mode)} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2*tclk+0.45*tclk} {vdd*(1-mode)} {2*tclk+0.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*(1-mode)} {3*tclk+0.45*tclk} {vdd*(1-mode)} {3*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+rgps gps_source gps_in 1k
+xdrivegps gps_in gps gps_b vdd vss driver
+vsa sa_source vss pwl(0 {vdd} {1.3n} {vdd} {1.3n+200p} 0 {tclk+0.3n} 0 {tclk+0.3n+200p} {vdd} {2*tclk+1.3n} {vdd} {2*tclk+1.3n+200p} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
+rsa sa_source sa_in 1k
+xdrivesa sa_in sa sa_b vdd vss driver
+vsk sk_source vss pwl(0 0 {2*tclk+0.3n} 0 {2*tclk+0.3n+200p} {vdd} {3*tclk+1.3n} {vdd} {3*tclk+1.3n+200p} 0 {4*tclk} 0) r=0
+rsk sk_source sk_in 1k
+xdrivesk sk_in sk sk_b vdd vss driver
+vsb sb_source vss pwl(0 {vdd} {1.3n} {vdd} {1.3n+200p} 0 {2*tclk+0.3n} 0 {2*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
+rsb sb_source sb_in 1k
+xdrivesb sb_in sb sb_b vdd vss driver
+vsp sp_source vss pwl(0 {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+200p} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
+rsp sp_source sp_in 1k
+xdrivesp sp_in sp sp_b vdd vss driver
+vsi si_source vss pwl(0 0 {tclk+0.3n} 0 {tclk+0.3n+200p} {vdd} {3*tclk+1.3n} {vdd} {3*tclk+1.3n+200p} 0 {4*tclk} 0) r=0
+rsi si_source si_in 1k
+xdrivesi si_in si si_b vdd vss driver
+vsd sd_source vss pwl(0 {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+200p} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
+rsd sd_source sd_in 1k
+xdrivesd sd_in sd sd_b vdd vss driver
+vsl sl_source vss pwl(0 0 {0.3n} 0 {0.3n+200p} {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+200p} 0 {4*tclk} 0) r=0
+rsl sl_source sl_in 1k
+xdrivesl sl_in sl sl_b vdd vss driver
+
+* INPUT
+iin vss in pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} {0.5*fullscale} {7.5*tclk} {0.5*fullscale} {7.5*tclk+1n} {fullscale} {11.5*tclk} {fullscale} {11.5*tclk+1n} {0*fullscale} {15.5*tclk} {0*fullscale} {15.5*tclk+1n} {fullscale} {19.5*tclk} {fullscale} {19.5*tclk+1n} {0.25*fullscale} {23.5*tclk} {0.25*fullscale} {23.5*tclk+1n} {fullscale} {27.5*tclk} {fullscale} {27.5*tclk+1n} {0.5*fullscale} {31.5*tclk} {0.5*fullscale} {31.5*tclk+1n} {fullscale} {35.5*tclk} {fullscale} {35.5*tclk+1n} {0.75*fullscale} {39.5*tclk} {0.75*fullscale} {39.5*tclk+1n} {fullscale} {43.5*tclk} {fullscale} {43.5*tclk+1n} {1.0*fullscale} {47.5*tclk} {1.0*fullscale} {47.5*tclk+1n} {fullscale})
+rin in vss 10meg
+cin in vss 1p
+xsteerin in meter si si_b vdd vss transmission
+vmeter meter s 0
+
+* INPUT DUMP
+* the dump is a copy of a sampling NMOS cell, so the source's 1 pF sits at the level of s before it is switched there
+xdumpin in dump sd sd_b vdd vss transmission
+xdumpdiode dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=4 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+idumpbias vdd dump {35u*scale}
+rdumpbias dump vss 10meg
+cdumpbias dump vss 1p
+
+* LOAD
+* a sampling NMOS cell's memory and bias hold s while cell P is read
+xsteerload s load_meter sl sl_b vdd vss transmission
+vload load_meter load 0
+xloaddiode load load vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=4 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
+iloadbias vdd load {35u*scale}
+rloadbias load vss 10meg
+cloadbias load vss 1p
+
+* DUT
+cs s vss 0.2p   ; wire and device estimate
+xcore s ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gps gps_b
++ sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_core
+
+.tran 0.1n {49*tclk}
+.save i(vmeter) i(vload) v(s)
+
+* MEASURES
+.meas tran ia1 avg i(vmeter) from={13.4*tclk} to={13.45*tclk}
+.meas tran ib1 avg i(vmeter) from={14.4*tclk} to={14.45*tclk}
+.meas tran iout1 avg i(vload) from={16.5*tclk} to={16.95*tclk}
+.meas tran point1_s2_v find v(s) at={13.440000000000001*tclk}
+.meas tran point1_s3_v find v(s) at={14.440000000000001*tclk}
+.meas tran point1_s4_v find v(s) at={15.440000000000001*tclk}
+.meas tran point1_iin_ua param='(ia1+ib1)*0.5e6'
+.meas tran point1_error_na param='(ia1+ib1-iout1)*1e9'
+.meas tran ia2 avg i(vmeter) from={21.4*tclk} to={21.45*tclk}
+.meas tran ib2 avg i(vmeter) from={22.4*tclk} to={22.45*tclk}
+.meas tran iout2 avg i(vload) from={24.5*tclk} to={24.95*tclk}
+.meas tran point2_s2_v find v(s) at={21.44*tclk}
+.meas tran point2_s3_v find v(s) at={22.44*tclk}
+.meas tran point2_s4_v find v(s) at={23.44*tclk}
+.meas tran point2_iin_ua param='(ia2+ib2)*0.5e6'
+.meas tran point2_error_na param='(ia2+ib2-iout2)*1e9'
+.meas tran ia3 avg i(vmeter) from={29.4*tclk} to={29.45*tclk}
+.meas tran ib3 avg i(vmeter) from={30.4*tclk} to={30.45*tclk}
+.meas tran iout3 avg i(vload) from={32.5*tclk} to={32.95*tclk}
+.meas tran point3_s2_v find v(s) at={29.44*tclk}
+.meas tran point3_s3_v find v(s) at={30.44*tclk}
+.meas tran point3_s4_v find v(s) at={31.44*tclk}
+.meas tran point3_iin_ua param='(ia3+ib3)*0.5e6'
+.meas tran point3_error_na param='(ia3+ib3-iout3)*1e9'
+.meas tran ia4 avg i(vmeter) from={37.4*tclk} to={37.45*tclk}
+.meas tran ib4 avg i(vmeter) from={38.4*tclk} to={38.45*tclk}
+.meas tran iout4 avg i(vload) from={40.5*tclk} to={40.95*tclk}
+.meas tran point4_s2_v find v(s) at={37.44*tclk}
+.meas tran point4_s3_v find v(s) at={38.44*tclk}
+.meas tran point4_s4_v find v(s) at={39.44*tclk}
+.meas tran point4_iin_ua param='(ia4+ib4)*0.5e6'
+.meas tran point4_error_na param='(ia4+ib4-iout4)*1e9'
+.meas tran ia5 avg i(vmeter) from={45.4*tclk} to={45.45*tclk}
+.meas tran ib5 avg i(vmeter) from={46.4*tclk} to={46.45*tclk}
+.meas tran iout5 avg i(vload) from={48.5*tclk} to={48.95*tclk}
+.meas tran point5_s2_v find v(s) at={45.44*tclk}
+.meas tran point5_s3_v find v(s) at={46.44*tclk}
+.meas tran point5_s4_v find v(s) at={47.44*tclk}
+.meas tran point5_iin_ua param='(ia5+ib5)*0.5e6'
+.meas tran point5_error_na param='(ia5+ib5-iout5)*1e9'
+.meas tran error_na param='max(max(max(max(abs(point1_error_na), abs(point2_error_na)), abs(point3_error_na)), abs(point4_error_na)), abs(point5_error_na))'
+
+.control
+set num_threads=1
+.endc
+
+.end

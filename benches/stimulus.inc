@@ -1,0 +1,41 @@
+* Supplies, clock, logic pins and reference around the whole macro. The
+* including deck sets mode, trelease (power-down release), tstart and
+* tstartwidth (START), and drives the input pin.
+
+.include macro.inc
+
+.param tclk = {mode > 0.5 ? 62.5n : 250n}
+.param fullscale = {mode > 0.5 ? 40u : 10u}
+.param tedge = 200p
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* CLOCK AND LOGIC
+* 45 % duty at the 50 % points, each pin driven through 1 kOhm
+vclk clk_source 0 pulse(0 {vdd} {tclk / 2} {tedge} {tedge} {0.45 * tclk - tedge} {tclk})
+rclk clk_source clk 1k
+vmode mode_source 0 {mode * vdd}
+rmode mode_source mode 1k
+vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease + tedge} 0)
+rpd pd_source pd 1k
+* START rises at a falling CLK edge
+vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd} {tstart + tstartwidth} {vdd} {tstart + tstartwidth + tedge} 0)
+rstart start_source start 1k
+
+* REFERENCE
+* off in power-down, 40 uA into the pin once released
+iref 0 iref_source pwl(0 0 {trelease} 0 {trelease + 2n} 40u)
+rref iref_source 0 10meg
+cref iref_source 0 1p
+vref_meter iref_source iref 0
+
+* INPUT METER
+* the receiver's output stage sinks Iin out of the pin through its own 10 MOhm || 1 pF
+vin_meter iin iin_source 0
+rin iin_source 0 10meg
+cin iin_source 0 1p
+
+* MACRO
+xmacro iin iref clk mode pd start done d0 d1 d2 d3 d4 d5 d6 d7 vdd vss tonsi_macro

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit existed, by readers who had only the
+specification and the plan. Each row below is a failing case that they worked through,
+what we changed, and the run or test that now covers it. Rows marked "not built yet"
+stand in ``signoff/pending`` until the part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - ``pfet_01v8`` needs about 1.5 V source-gate at 100 uA (W/L 40/3, tt). A PMOS memory or
+       cascode on it leaves the summing node below 0.3 V at 1.7 V, where no NMOS cell can hold.
+     - blocking
+     - Cell P and the input mirror use ``pfet_01v8_lvt``. NMOS memories, cascodes and
+       amplifiers use ``nfet_01v8_lvt``.
+     - ``doubling`` prints s in phases 2, 3 and 4 at every corner; ``function_corners``.
+   * - R1
+     - Code 128 at ff_hot: P steps from 45 uA to 5 uA in phase 4 of period 2. At 5 uA its time
+       constant is about 13 ns, so it keeps about 1 uA too much and the code reads 130.
+     - blocking
+     - Each cell is sized to settle at its lowest current with the load of s in a 25 ns window.
+       Idle cells sample zero signal, so A and B always step up.
+     - ``settling`` prints the error after a full-scale to bottom step; ``doubling`` samples
+       full scale before each point; ``codes`` at 64 and 128 at ff_hot with 45 % duty.
+   * - R2
+     - Period 1 after a conversion that ends in b8 = 1: the registered bit steers 40 uA of
+       reference onto s beside a 20 uA input, A cuts off and the code reads 0. B and P had no
+       defined state off s, and after power-down no gate was refreshed before the first sample.
+     - blocking
+     - The reference is dumped from phase 2 to 4 of period 1 whatever the bit. The input mirror
+       is on s in phases 2 and 3 of period 1 only. Idle cells close their gate switch off s. A
+       parks while it holds in phase 3. The phase sequence runs from power-down release.
+     - ``make backtoback`` converts code 1 then code 128 back to back; ``wake`` starts from
+       memory gates at their off rails. The controller bench is not built yet.
+   * - R3
+     - A gate enable made as (phase == n) AND CLK glitches for 0.2 to 0.8 ns at each rising edge
+       while the phase register settles. 1 mV on a memory gate is 0.27 uA.
+     - blocking
+     - Gate enables are the next-phase decode latched while CLK is low, then ANDed with CLK.
+       Steering changes at rising edges, make-before-break in the drivers.
+     - ``settling`` prints the change of A's held current across the phase-3 edge. Non-overlap
+       on the routed netlist is not built yet.
+   * - R4
+     - The 10 MOhm source shunt moves 74 to 172 nA between the set current and the pin. Slow
+       code 37 reads 33 to 34 against the set current.
+     - blocking
+     - Iin is the current at the pin, measured through a 0 V source and averaged. Ideal codes
+       come from it.
+     - ``codes`` prints the set current, the pin current and V(IIN) at every code and corner.
+   * - R5
+     - Slow mode as first budgeted adds up to 1.81 LSB, past the 1.5 LSB limit.
+     - blocking
+     - Separate fast and slow budgets (doubling at most 40 nA a stage fast and 22 nA slow,
+       comparator threshold at most 75 nA fast and 20 nA slow). Slow mode has its own narrower
+       gate switch and dummy.
+     - ``doubling`` at mode 0 and the ``comparator`` bench in both modes, printed as stretch
+       rows; ``codes_slow``.
+   * - R6
+     - The summing node moves up to 1.0 V between A's sample and its hold under P at ff, 1.9 V.
+       Each fF from an s-side net to a memory gate then costs about 145 nA.
+     - serious
+     - A coupling line in the doubling budget, shielded gate nets, the switch's s-side
+       diffusion turned away from the gate. See the second review's case 3 for the figure.
+     - Extracted doubling of the drawn core. Not built yet.
+   * - R7
+     - With CLK running in power-down the controller's flops and clock tree draw 1.7 to 5 uA at
+       ff, 85 C, which d_cosim does not count.
+     - serious
+     - The controller's clock is gated at its root by PD and every enable is held at 0. The
+       input source and IREF are off in power-down.
+     - ``powerdown`` at ff_hot covers the analog blocks, the drivers and the pin buffers. The
+       routed controller as kit transistors is not built yet.
+   * - R8
+     - The plan's CPU time was not counted from the runs.
+     - serious
+     - Runs counted and benches save only what they measure.
+     - ``.ci/run`` prints each configuration's wall time; the README records it.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The whole converter never runs under mismatch, and the mirror budget leaves mismatch
+       out. At code 254 fast, a 1 mV threshold offset in either mirror moves the gain by 0.8 %
+       (2 LSB).
+     - blocking
+     - Mirror and comparator mismatch belong in the conversion budget, and the mirror areas
+       follow from it.
+     - A whole-converter run at code 254 under fixed-seed mismatch in both modes is not built
+       yet.
+   * - 2
+     - At 0.55 uA after power-down the input alone must charge the pin's 1 pF and the mirror
+       gates. By the first sample it has moved the node less than 0.4 V and the code reads 0.
+     - blocking
+     - To be measured first: ``wake`` also runs codes 3 and 8 as a row of our own.
+     - ``wake_low_codes``.
+   * - 3
+     - Coupling from s into the memory gates: 1 fF across 1 V into 1 pF moves a gate by 1 mV,
+       which is 300 to 400 nA, twice the first figure. The three errors add.
+     - serious
+     - The coupling allowance is about 0.03 fF for each cell. The layout must hold it.
+     - Extracted core. Not built yet.
+   * - 4
+     - The 40 uA into IREF in power-down was neither stopped nor counted.
+     - serious
+     - IREF is off in power-down and returns at release. The benches drive it so, and
+       ``powerdown`` judges the total current into VSS.
+     - ``powerdown_current``, ``wake``.
+   * - 5
+     - START during a conversion could be read as restart, ignore or queue.
+     - serious
+     - START is accepted when idle or in period 8, kept until the next period begins, and
+       ignored in periods 1 to 7.
+     - The controller's RTL. The controller bench that holds START high and pulses it in every
+       period is not built yet.
