@@ -12,6 +12,7 @@ Comparator threshold and input level
 .csparam tstrobe={start+high}
 .csparam half={vdd/2}
 .csparam full={full}
+.csparam tstart={start}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -44,7 +45,8 @@ xload_inm1 inm1 inm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 * INPUT
 * net current into s from the source and its output impedance, read by vnet
 * the output impedance returns to the level that the comparator holds s at, set by the first run, so each search run starts settled
-isrc vss s_src 0
+* the source steps on as the input switch closes: before that nothing would hold s, as the cells do in the converter
+isrc vss s_src pulse(0 0 {start} 200p 200p 1u 2u)
 vlevel level vss 0.7
 rsrc s_src level 10meg
 csrc s_src level 1p
@@ -75,7 +77,6 @@ ccmp cmp vss 5f ; controller input
 .control
 set num_threads=1
 save v(s) v(cmp) i(vnet)
-alter isrc dc = 0
 tran 0.05n $&tstop
 meas tran s_zero_v avg v(s) from=const.tsettle to=const.tstrobe
 alter vlevel dc = s_zero_v
@@ -91,7 +92,7 @@ let netupper = upper
 let count = 0
 while count < 11
   let middle = (low + upper)/2
-  alter isrc dc = middle
+  alter @isrc[pulse] = [ 0 $&middle $&tstart 0.2n 0.2n 1u 2u ]
   tran 0.05n $&tstop
   let window = (time ge const.tsettle) * (time le const.tstrobe)
   let net = mean(i(vnet)*window)/mean(window)
@@ -118,10 +119,11 @@ let resolution_na = 1e9*(netupper - netlow)
 let bracketed = found_low*found_upper
 print threshold_na threshold_abs_na resolution_na bracketed
 
-alter isrc dc = -full
+let minus = -full
+alter @isrc[pulse] = [ 0 $&minus $&tstart 0.2n 0.2n 1u 2u ]
 tran 0.05n $&tstop
 meas tran s_minus_v avg v(s) from=const.tsettle to=const.tstrobe
-alter isrc dc = full
+alter @isrc[pulse] = [ 0 $&full $&tstart 0.2n 0.2n 1u 2u ]
 tran 0.05n $&tstop
 meas tran s_plus_v avg v(s) from=const.tsettle to=const.tstrobe
 .endc

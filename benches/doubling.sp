@@ -48,23 +48,24 @@ xp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42
 
 * PHASES
 * One period is four CLK phases. Gates close while CLK is high, steering changes after the rising edge
-* and every switch-off comes 1 ns after the switch-on it pairs with.
-vgaf gaf_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*mode} {0*tclk+0.45*tclk} {vdd*mode} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*mode} {1*tclk+0.45*tclk} {vdd*mode} {1*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+* and every switch-off comes 1 ns after the switch-on it pairs with. Each point takes two periods, the
+* first at full scale and the second at the point, and cell P is read in phase 1 of the next period.
+vgaf gaf_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgaf gaf_source gaf_in 1k
 xdrivegaf gaf_in gaf gaf_b vdd vss driver
-vgas gas_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*(1-mode)} {0*tclk+0.45*tclk} {vdd*(1-mode)} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*(1-mode)} {1*tclk+0.45*tclk} {vdd*(1-mode)} {1*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+vgas gas_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgas gas_source gas_in 1k
 xdrivegas gas_in gas gas_b vdd vss driver
-vgbf gbf_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*mode} {0*tclk+0.45*tclk} {vdd*mode} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*mode} {1*tclk+0.45*tclk} {vdd*mode} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2*tclk+0.45*tclk} {vdd*mode} {2*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+vgbf gbf_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgbf gbf_source gbf_in 1k
 xdrivegbf gbf_in gbf gbf_b vdd vss driver
-vgbs gbs_source vss pwl(0 0 {0*tclk+0.2n} 0 {0*tclk+0.2n+200p} {vdd*(1-mode)} {0*tclk+0.45*tclk} {vdd*(1-mode)} {0*tclk+0.45*tclk+200p} 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*(1-mode)} {1*tclk+0.45*tclk} {vdd*(1-mode)} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2*tclk+0.45*tclk} {vdd*(1-mode)} {2*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+vgbs gbs_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgbs gbs_source gbs_in 1k
 xdrivegbs gbs_in gbs gbs_b vdd vss driver
-vgpf gpf_source vss pwl(0 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*mode} {1*tclk+0.45*tclk} {vdd*mode} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2*tclk+0.45*tclk} {vdd*mode} {2*tclk+0.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*mode} {3*tclk+0.45*tclk} {vdd*mode} {3*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+vgpf gpf_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*mode} {3.45*tclk} {vdd*mode} {3.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgpf gpf_source gpf_in 1k
 xdrivegpf gpf_in gpf gpf_b vdd vss driver
-vgps gps_source vss pwl(0 0 {1*tclk+0.2n} 0 {1*tclk+0.2n+200p} {vdd*(1-mode)} {1*tclk+0.45*tclk} {vdd*(1-mode)} {1*tclk+0.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2*tclk+0.45*tclk} {vdd*(1-mode)} {2*tclk+0.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*(1-mode)} {3*tclk+0.45*tclk} {vdd*(1-mode)} {3*tclk+0.45*tclk+200p} 0 {4*tclk} 0) r=0
+vgps gps_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*(1-mode)} {3.45*tclk} {vdd*(1-mode)} {3.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgps gps_source gps_in 1k
 xdrivegps gps_in gps gps_b vdd vss driver
 vsa sa_source vss pwl(0 {vdd} {1.3n} {vdd} {1.3n+200p} 0 {tclk+0.3n} 0 {tclk+0.3n+200p} {vdd} {2*tclk+1.3n} {vdd} {2*tclk+1.3n+200p} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
@@ -90,7 +91,7 @@ rsl sl_source sl_in 1k
 xdrivesl sl_in sl sl_b vdd vss driver
 
 * INPUT
-iin vss in pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} {0.5*fullscale} {7.5*tclk} {0.5*fullscale} {7.5*tclk+1n} {fullscale} {11.5*tclk} {fullscale} {11.5*tclk+1n} {0*fullscale} {15.5*tclk} {0*fullscale} {15.5*tclk+1n} {fullscale} {19.5*tclk} {fullscale} {19.5*tclk+1n} {0.25*fullscale} {23.5*tclk} {0.25*fullscale} {23.5*tclk+1n} {fullscale} {27.5*tclk} {fullscale} {27.5*tclk+1n} {0.5*fullscale} {31.5*tclk} {0.5*fullscale} {31.5*tclk+1n} {fullscale} {35.5*tclk} {fullscale} {35.5*tclk+1n} {0.75*fullscale} {39.5*tclk} {0.75*fullscale} {39.5*tclk+1n} {fullscale} {43.5*tclk} {fullscale} {43.5*tclk+1n} {1.0*fullscale} {47.5*tclk} {1.0*fullscale} {47.5*tclk+1n} {fullscale})
+iin vss in pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} {0.5*fullscale} {7.5*tclk} {0.5*fullscale} {7.5*tclk+1n} {fullscale} {11.5*tclk} {fullscale} {11.5*tclk+1n} 0 {15.5*tclk} 0 {15.5*tclk+1n} {fullscale} {19.5*tclk} {fullscale} {19.5*tclk+1n} {0.25*fullscale} {23.5*tclk} {0.25*fullscale} {23.5*tclk+1n} {fullscale} {27.5*tclk} {fullscale} {27.5*tclk+1n} {0.5*fullscale} {31.5*tclk} {0.5*fullscale} {31.5*tclk+1n} {fullscale} {35.5*tclk} {fullscale} {35.5*tclk+1n} {0.75*fullscale} {39.5*tclk} {0.75*fullscale} {39.5*tclk+1n} {fullscale} {43.5*tclk} {fullscale} {43.5*tclk+1n} {fullscale} {47.5*tclk} {fullscale} {47.5*tclk+1n} {fullscale})
 rin in vss 10meg
 cin in vss 1p
 xsteerin in meter si si_b vdd vss transmission
@@ -118,50 +119,52 @@ cs s vss 0.2p   ; wire and device estimate
 xcore s ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gps gps_b
 + sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_core
 
-.tran 0.1n {49*tclk}
+* reltol 1e-5, because the default leaves tens of nanoamperes of numerical error in the held currents
+.options reltol=1e-5
+.tran {tclk/1000} {49*tclk} 0 {tclk/100}
 .save i(vmeter) i(vload) v(s)
 
 * MEASURES
-.meas tran ia1 avg i(vmeter) from={13.4*tclk} to={13.45*tclk}
-.meas tran ib1 avg i(vmeter) from={14.4*tclk} to={14.45*tclk}
-.meas tran iout1 avg i(vload) from={16.5*tclk} to={16.95*tclk}
-.meas tran point1_s2_v find v(s) at={13.440000000000001*tclk}
-.meas tran point1_s3_v find v(s) at={14.440000000000001*tclk}
-.meas tran point1_s4_v find v(s) at={15.440000000000001*tclk}
-.meas tran point1_iin_ua param='(ia1+ib1)*0.5e6'
-.meas tran point1_error_na param='(ia1+ib1-iout1)*1e9'
-.meas tran ia2 avg i(vmeter) from={21.4*tclk} to={21.45*tclk}
-.meas tran ib2 avg i(vmeter) from={22.4*tclk} to={22.45*tclk}
-.meas tran iout2 avg i(vload) from={24.5*tclk} to={24.95*tclk}
+.meas tran point1_sample_a avg i(vmeter) from={13.4*tclk} to={13.45*tclk}
+.meas tran point1_sample_b avg i(vmeter) from={14.4*tclk} to={14.45*tclk}
+.meas tran point1_output avg i(vload) from={16.5*tclk} to={16.95*tclk}
+.meas tran point1_s2_v find v(s) at={13.44*tclk}
+.meas tran point1_s3_v find v(s) at={14.44*tclk}
+.meas tran point1_s4_v find v(s) at={15.44*tclk}
+.meas tran point1_iin_ua param='(point1_sample_a+point1_sample_b)*0.5e6'
+.meas tran point1_error_na param='(point1_sample_a+point1_sample_b-point1_output)*1e9'
+.meas tran point2_sample_a avg i(vmeter) from={21.4*tclk} to={21.45*tclk}
+.meas tran point2_sample_b avg i(vmeter) from={22.4*tclk} to={22.45*tclk}
+.meas tran point2_output avg i(vload) from={24.5*tclk} to={24.95*tclk}
 .meas tran point2_s2_v find v(s) at={21.44*tclk}
 .meas tran point2_s3_v find v(s) at={22.44*tclk}
 .meas tran point2_s4_v find v(s) at={23.44*tclk}
-.meas tran point2_iin_ua param='(ia2+ib2)*0.5e6'
-.meas tran point2_error_na param='(ia2+ib2-iout2)*1e9'
-.meas tran ia3 avg i(vmeter) from={29.4*tclk} to={29.45*tclk}
-.meas tran ib3 avg i(vmeter) from={30.4*tclk} to={30.45*tclk}
-.meas tran iout3 avg i(vload) from={32.5*tclk} to={32.95*tclk}
+.meas tran point2_iin_ua param='(point2_sample_a+point2_sample_b)*0.5e6'
+.meas tran point2_error_na param='(point2_sample_a+point2_sample_b-point2_output)*1e9'
+.meas tran point3_sample_a avg i(vmeter) from={29.4*tclk} to={29.45*tclk}
+.meas tran point3_sample_b avg i(vmeter) from={30.4*tclk} to={30.45*tclk}
+.meas tran point3_output avg i(vload) from={32.5*tclk} to={32.95*tclk}
 .meas tran point3_s2_v find v(s) at={29.44*tclk}
 .meas tran point3_s3_v find v(s) at={30.44*tclk}
 .meas tran point3_s4_v find v(s) at={31.44*tclk}
-.meas tran point3_iin_ua param='(ia3+ib3)*0.5e6'
-.meas tran point3_error_na param='(ia3+ib3-iout3)*1e9'
-.meas tran ia4 avg i(vmeter) from={37.4*tclk} to={37.45*tclk}
-.meas tran ib4 avg i(vmeter) from={38.4*tclk} to={38.45*tclk}
-.meas tran iout4 avg i(vload) from={40.5*tclk} to={40.95*tclk}
+.meas tran point3_iin_ua param='(point3_sample_a+point3_sample_b)*0.5e6'
+.meas tran point3_error_na param='(point3_sample_a+point3_sample_b-point3_output)*1e9'
+.meas tran point4_sample_a avg i(vmeter) from={37.4*tclk} to={37.45*tclk}
+.meas tran point4_sample_b avg i(vmeter) from={38.4*tclk} to={38.45*tclk}
+.meas tran point4_output avg i(vload) from={40.5*tclk} to={40.95*tclk}
 .meas tran point4_s2_v find v(s) at={37.44*tclk}
 .meas tran point4_s3_v find v(s) at={38.44*tclk}
 .meas tran point4_s4_v find v(s) at={39.44*tclk}
-.meas tran point4_iin_ua param='(ia4+ib4)*0.5e6'
-.meas tran point4_error_na param='(ia4+ib4-iout4)*1e9'
-.meas tran ia5 avg i(vmeter) from={45.4*tclk} to={45.45*tclk}
-.meas tran ib5 avg i(vmeter) from={46.4*tclk} to={46.45*tclk}
-.meas tran iout5 avg i(vload) from={48.5*tclk} to={48.95*tclk}
+.meas tran point4_iin_ua param='(point4_sample_a+point4_sample_b)*0.5e6'
+.meas tran point4_error_na param='(point4_sample_a+point4_sample_b-point4_output)*1e9'
+.meas tran point5_sample_a avg i(vmeter) from={45.4*tclk} to={45.45*tclk}
+.meas tran point5_sample_b avg i(vmeter) from={46.4*tclk} to={46.45*tclk}
+.meas tran point5_output avg i(vload) from={48.5*tclk} to={48.95*tclk}
 .meas tran point5_s2_v find v(s) at={45.44*tclk}
 .meas tran point5_s3_v find v(s) at={46.44*tclk}
 .meas tran point5_s4_v find v(s) at={47.44*tclk}
-.meas tran point5_iin_ua param='(ia5+ib5)*0.5e6'
-.meas tran point5_error_na param='(ia5+ib5-iout5)*1e9'
+.meas tran point5_iin_ua param='(point5_sample_a+point5_sample_b)*0.5e6'
+.meas tran point5_error_na param='(point5_sample_a+point5_sample_b-point5_output)*1e9'
 .meas tran error_na param='max(max(max(max(abs(point1_error_na), abs(point2_error_na)), abs(point3_error_na)), abs(point4_error_na)), abs(point5_error_na))'
 
 .control

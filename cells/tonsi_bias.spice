@@ -17,17 +17,17 @@ xrefd2 iref vrefc refd vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16
 * the diode connection opens in power-down, so a current left on the pin lifts it instead of flowing
 xdiode_n iref pd_b vrefn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_p iref pd vrefn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvrefn_off vrefn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvrefn_off vrefn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, so its leakage at 85 C stays off the reference
 c_vrefn vrefn vss 20f ; wire estimate
 
 * CASCODE BIAS
-* an uncascoded copy feeds the cascode diode, so the cascode gate exists before the stack conducts
+* an uncascoded copy feeds the cascode diode, so the cascode gate comes up before the stack conducts
 xcas_n1 cas_p vrefn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xcas_p1 cas_p cas_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcas_p2 vrefc cas_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcas_diode vrefc vrefc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long, to sit about 0.35 V above the cascodes' need
+xcas_diode vrefc vrefc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long, so each unit keeps about 0.35 V across it
 xcas_p_off cas_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvrefc_off vrefc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvrefc_off vrefc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 c_vrefc vrefc vss 20f ; wire estimate
 
 * MODE SELECT
@@ -38,6 +38,7 @@ xfast_off vrefc_fast mode_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 c_vrefc_fast vrefc_fast vss 20f ; wire estimate
 
 * PMOS MASTER
+* sub-units of 1.25 uA: 1.1 um rather than 1 um makes up for the narrow-width loss at the unit's gate voltage
 xmastera1 mastera vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmastera2 bias_p vrefc mastera vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmasterb1 masterb vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
@@ -59,7 +60,7 @@ xpcasc1 pcasc vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 
 xpcasc2 bias_pc vrefc_fast pcasc vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xpcasd1 pcasd vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xpcasd2 bias_pc vrefc_fast pcasd vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xpcas_diode bias_pc bias_pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow and long, to leave the line sources about 0.2 V
+xpcas_diode bias_pc bias_pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, so the line sources keep 0.15 to 0.5 V across them
 xbias_pc_off bias_pc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 c_bias_p bias_p vdd 30f ; wire estimate
 c_bias_pc bias_pc vdd 30f ; wire estimate
@@ -88,6 +89,7 @@ xipm1_2 ipm1 bias_pc ipm1_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as
 xipm1_off ipm1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SUNK LINES
+* every sunk line has its own four sub-units, so slow mode keeps exactly one of four
 xinc1a1 inc1a vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xinc1a2 inc1 vrefc inc1a vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xinc1b1 inc1b vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=8 ad=0.319 as=0.319 pd=2.78 ps=2.78

@@ -19,6 +19,7 @@ step() {
 
 step "measurement unit tests" python3 -m unittest discover -s tests -v
 step "controller lint" make --no-print-directory lint
+step "controller and drivers smoke deck" make --no-print-directory sequence
 
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
