@@ -20,7 +20,7 @@ vmode mode_source 0 {mode * vdd}
 rmode mode_source mode 1k
 vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease + tedge} 0)
 rpd pd_source pd 1k
-* START rises at a falling CLK edge
+* START is sampled at the first rising CLK edge after tstart
 vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd} {tstart + tstartwidth} {vdd} {tstart + tstartwidth + tedge} 0)
 rstart start_source start 1k
 

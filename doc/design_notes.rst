@@ -13,3 +13,136 @@ run was held to 0.1 ns steps. The converter decks now ask for a step of a 62.5th
 period (1 ns fast, 4 ns slow). The same conversion then gave the same code (129 against an
 ideal 129) in 186 s with three other simulations on the machine, and a slow-mode conversion
 of code 128 took 132 s.
+
+Bias sources with plain cascodes moved with the summing node
+------------------------------------------------------------
+
+A cell's bias source J moved by 130 nA (A) and 500 nA (P) when the cell's input swung by
+0.5 V between sampling and holding, an output resistance of a few MOhm. Every J now has a
+regulated cascode, and moves by about 1 nA over the same swing (``doubling`` bench, tt,
+schematic).
+
+Slewing amplifiers left the inner loop ringing
+----------------------------------------------
+
+With 2.5 uA regulation amplifiers and a wide cascode, a bad start left the cascode gate
+60 ns from recovery, and a 2.5 ns ring appeared while the cell held. The amplifiers now run
+at 5 uA with a 40/0.5 input device and a narrower NMOS cascode, and the block benches start
+with the gate switches closed.
+
+Cell P's sampling loop rang through its gate switch
+---------------------------------------------------
+
+P overshot by 11 % at tt and 65 % at ss_cold (``settling``, schematic). The gate switch's
+resistance and the load of s form a second pole in the sampling loop. At ss_cold P's gate
+sits near 0.84 V, where nfet_01v8 (107 kOhm um) and pfet_01v8_lvt (45 kOhm um) both barely
+conduct, while nfet_01v8_lvt at L = 0.5 measures 12 kOhm um. P's switch now has a wider p
+half and nfet_01v8_lvt n halves, and P's steering gate to s is narrower, which keeps part of
+s's capacitance off the sampling node. The worst overshoot is now 7.7 % (P, ss_cold, fast
+mode).
+
+A single-finger half-width dummy held less than half the charge
+---------------------------------------------------------------
+
+A 0.63 um dummy beside a 1.26 um switch left -12 nA in each cell, because the narrow-width
+effect gives the narrower device less than half the channel charge. Each gate switch is now
+two fingers and its dummy one finger of the same width and length.
+
+Steering gates on standard-threshold devices starved at ss_cold
+---------------------------------------------------------------
+
+nfet_01v8 and pfet_01v8 transmission gates dropped 0.1 to 0.3 V at 40 to 80 uA at ss_cold
+and pushed P's cascode out of saturation. The steering gates are nfet_01v8_lvt with
+pfet_01v8_lvt.
+
+Loose tolerances moved the doubling error by tens of nA
+-------------------------------------------------------
+
+The default reltol, a coarse print step (``.meas`` interpolates the printed output) and the
+kit's ``ngbehavior=hsa`` each moved the doubling error by 10 to 40 nA. The block benches use
+``reltol=1e-5`` and a print step of a thousandth of the CLK period with a larger maximum
+step, and every figure is taken with signoff's settings.
+
+Two variants tried and dropped
+------------------------------
+
+A P gate switch with its n-well tied to the memory gate injected 0.3 to 1.6 mV through its
+gate-to-body capacitance. A P cascode with its body tied to its source stopped the transient
+with "timestep too small".
+
+Trapezoidal ringing in 0 V ammeters
+-----------------------------------
+
+Currents read through ideal 0 V sources drifted and rang by whole microamps with fixed
+terminal voltages. The cause is trapezoidal integration ringing on the source branches. The
+comparator and mirror benches use ``method=gear``.
+
+A dump switch leaked 48 nA from the reference
+---------------------------------------------
+
+The reference read -0.12 % (fast) and -0.47 % (slow) low at ff_hot (``mirrors``,
+schematic). The dump diode floated to about vdd - 0.1 V with no current, so the
+pfet_01v8_lvt half of the dump switch had almost no gate-source voltage and leaked. The
+dump diode now also terminates a bias line, so it never floats, and the PMOS halves of the
+mirrors' steering switches are standard-threshold pfet_01v8 4/0.5. A later power-down run
+showed the s-side lvt PMOS half leaking 0.5 uA, so it was changed too.
+
+A fixed-bias wide-swing input mirror could not cover 10:1
+---------------------------------------------------------
+
+No fixed cascode bias kept both input devices saturated from 4 to 40 uA at ff_hot, where the
+source-gate voltage at 4 uA is only 0.39 V, and the ratio was off by 150 to 280 nA. The input
+mirror is now regulated: on each side a PMOS common-source amplifier holds the lower device's
+drain one source-gate drop below vdd, so both lower devices see the same drain voltage.
+
+The input amplifier could not regulate below 0.6 uA
+---------------------------------------------------
+
+1 us after power-down release a 0.47 uA input read 110 nA wrong, because the regulation
+amplifier's own drop exceeded the input device's source-gate voltage. A wider amplifier
+(40/1) fixed it.
+
+Body effect starved the comparator's PMOS at ss_cold
+----------------------------------------------------
+
+The comparator's quiescent current fell to 1.8 uA at ss_cold. With its source near 0.75 V
+and its body at vdd, the PMOS common-gate device needed a gate bias of 0.03 V, which pushed
+the bias sink into triode. The PMOS bodies are now tied to their sources in their own
+n-wells, and the sink runs in weak inversion.
+
+Coupling from the input node kicked the comparator's bias lines
+---------------------------------------------------------------
+
+Closing the input switch coupled through the gate-source capacitance into both gate bias
+lines, which took about 40 ns to recover. Both lines carry 1 pF MOS hold capacitors. The
+threshold depended on that capacitance in a non-monotonic way (+62, -27, -66 and -50 nA for
+0.17, 0.33, 1 and 3 pF at ss_cold, scratch runs of an earlier bench), so the value was chosen
+from those runs.
+
+An unbalanced output load moved the slow threshold by 58 nA
+-----------------------------------------------------------
+
+The load on cmp reached the latch through a single and2 output stage while the latch's other
+node drove an unloaded dummy. Both latch nodes now drive and2 and buf_1, and the threshold no
+longer depends on the load on cmp.
+
+The comparator's random offset is microamps
+-------------------------------------------
+
+Five fixed-seed mismatch samples at tt, fast mode, gave thresholds of +7.43, -0.23, +2.39,
++4.29 and -6.37 uA (scratch runs with the kit's mismatch section). The decision compares two
+separate common-gate stages and their 1/8 copies, and at about 19 uA a few mV of lvt
+mismatch gives microamps. An auto-zeroed variant brought the spread to about 1.7 uA, still
+far from the budget, and is not in the cell. This stays open, and ``codes_mismatch_fast`` and
+``codes_mismatch_slow`` are expected to miss until it is fixed.
+
+The wake bench's initial conditions were refused or ignored
+-----------------------------------------------------------
+
+In the first whole ``signoff run`` every wake run stopped with ".ic syntax error". ngspice
+refuses a parameter expression such as ``{vdd}`` in an ``.ic`` on a subcircuit's node, while
+it takes the same expression on a top-level node and a plain number on any node (a three-line
+deck shows it). The next run set the gates by number and was ignored with "IC on
+non-existent node", because the memory gates had been renamed in the core. The bench now
+names ``gatea``, ``gateb`` and ``gatep``, starts P's gate at 1.7 V (the lowest supply, within
+0.2 V of vdd at every corner), and keeps ``{vdd}`` only on the top-level input pin.

@@ -105,14 +105,18 @@ Second review
        (2 LSB).
      - blocking
      - Mirror and comparator mismatch belong in the conversion budget, and the mirror areas
-       follow from it.
-     - A whole-converter run at code 254 under fixed-seed mismatch in both modes is not built
-       yet.
+       follow from it. The first cut does not meet it: scratch mismatch runs give an input
+       mirror sigma of 1.2 % at full scale, a reference sigma of 0.46 % and a comparator
+       threshold spread of several uA.
+     - ``codes_mismatch_fast`` and ``codes_mismatch_slow``, code 254 under five fixed-seed
+       mismatch samples of every block.
    * - 2
      - At 0.55 uA after power-down the input alone must charge the pin's 1 pF and the mirror
        gates. By the first sample it has moved the node less than 0.4 V and the code reads 0.
      - blocking
-     - To be measured first: ``wake`` also runs codes 3 and 8 as a row of our own.
+     - ``wake`` starts with the input pin at vdd and the memory gates at their off rails, and
+       also runs codes 3 and 8 as a row of our own. The input mirror is regulated, with an
+       amplifier wide enough to regulate at 0.47 uA.
      - ``wake_low_codes``.
    * - 3
      - Coupling from s into the memory gates: 1 fF across 1 V into 1 pF moves a gate by 1 mV,

@@ -35,7 +35,38 @@ sampled, so the doubling does not depend on cell matching.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/tonsi.toml` on a clean clone (`.ci/run`, 8 cores), all on
+the schematic: every block as transistors with junction areas and estimated wire loads, the
+controller in the loop through d_cosim. No layout has been extracted yet. Each row is the
+worst over tt, ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C) unless it names one
+corner.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Mid-scale conversion, fast mode | 1 LSB | 0 LSB | every corner | met |
+| Eight code centres, fast mode | 1 LSB | 1 LSB | tt, code 1 | met |
+| Eight code centres, slow mode | 1.5 LSB | 2 LSB | ff_hot, code 191 | missed |
+| First conversion 1 us after power-down release, codes 128 and 254 | 1 LSB | 1 LSB | ss_cold, code 254 | met |
+| The same at codes 3 and 8 (own row) | 1 LSB | 1 LSB | tt, ss_cold, ff_hot, code 3 | met |
+| Supply power, mid-scale, fast mode | 1.0 mW | 0.703 mW | tt | met |
+| Supply power, mid-scale, slow mode (stretch) | 0.25 mW | 0.184 mW | tt | met |
+| Supply current in power-down | 2 uA | 0.383 uA | ff_hot | met |
+| Doubling error, 0 to 40 uA, fast mode | 80 nA | 93.1 nA | ff_hot | missed |
+| Doubling error, stretch | 40 nA | 93.1 nA | ff_hot | missed |
+| Doubling error under mismatch, 3 sigma of 30 samples | 120 nA | 224.9 nA | tt | missed |
+| Overshoot of A and B, small step | 10 % | 2.0 % | ss_cold, fast | met |
+| Overshoot of P, small step | 10 % | 7.7 % | ss_cold, fast | met |
+| Code 254 under mismatch, 5 samples, fast (own row) | 1 LSB | 8 LSB | tt, sample 3 | missed |
+| Code 254 under mismatch, 5 samples, slow (own row) | 1.5 LSB | 10 LSB | tt, sample 3 | missed |
+| Comparator threshold, fast (record) | 75 nA | 23.6 nA | ff_hot | met |
+| Comparator threshold, slow (record) | 20 nA | 3.3 nA | tt | met |
+| Doubling error, slow mode (record) | 22 nA | 53.3 nA | ff_hot | missed |
+
+The model, the controller's own bench and reset test, the OpenROAD flow and the drawn core
+are not built yet; their rows stand in `signoff/pending` with every miss above. A whole
+`signoff run` took 2314 s of wall time on 8 cores, in a run whose twelve wake runs stopped
+at once on an `.ic` error. The wake rows above come from `signoff sim signoff/tonsi.toml
+wake` after the fix. The run has not been timed on 2 cores.
 
 ## Getting started
 
