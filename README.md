@@ -16,7 +16,7 @@ every bias. Errors are untrimmed.
 ```
                     VDD
                      |
- IIN  <--[input mirror, PMOS LVT cascode]--steer--+                 +--[cell P, PMOS RGC memory]
+ IIN  <--[input mirror, PMOS LVT regulated]--steer--+                 +--[cell P, PMOS RGC memory]
                                                    |                 |
                                                    +====== S ========+--[comparator: I-V stage + latch]--> CMP
                                                    |         |       |
@@ -79,7 +79,7 @@ off. Rows not met yet are listed in `signoff/pending`.
 Convert one current (code 128, fast mode, typical corner) and print the code:
 
 ```
-make cosim && signoff sim signoff/tonsi.toml convert --corner tt
+make cosim && signoff sim signoff/tonsi.toml convert --corner tt --at mode=1
 ```
 
 Run every test, as CI does:
