@@ -137,10 +137,10 @@ corner.
 
 
 The model, the controller's own bench and reset test, the OpenROAD flow and the drawn core
-are not built yet; their rows stand in ``signoff/pending`` with every miss above. A whole
-`signoff run` took 2314 s of wall time on 8 cores, in a run whose twelve wake runs stopped
-at once on an ``.ic`` error. The wake rows above come from `signoff sim signoff/tonsi.toml
-wake` after the fix. The run has not been timed on 2 cores.
+are not built yet; their rows stand in ``signoff/pending`` with every miss above. The whole
+signoff run took 1989 s of wall time on 8 cores inside a 35-minute `.ci/run`, which ended
+SIGNOFF OPEN with every miss on the pending list. It has not been timed on 2 cores, where it
+would take about four times as long.
 
 Block figures
 -------------
