@@ -139,8 +139,7 @@ corner.
 The model, the controller's own bench and reset test, the OpenROAD flow and the drawn core
 are not built yet; their rows stand in ``signoff/pending`` with every miss above. The whole
 signoff run took 1989 s of wall time on 8 cores inside a 35-minute `.ci/run`, which ended
-SIGNOFF OPEN with every miss on the pending list. It has not been timed on 2 cores, where it
-would take about four times as long.
+SIGNOFF OPEN with every miss on the pending list. It has not been timed on 2 cores.
 
 Block figures
 -------------
