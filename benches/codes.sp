@@ -6,7 +6,4 @@ Conversion of one code centre
 .param tstart={trelease + 600n}
 
 .include converter.inc
-
-* INPUT RECORD
-.meas tran iref_pin avg i(vref_meter) from={tstart} to={tstart + 8 * tclk}
 .end

@@ -7,6 +7,9 @@ import re
 import sys
 
 BITS = 8
+# a conversion is judged only on an input near the middle of its code
+CENTRE_LOW = 0.4
+CENTRE_HIGH = 0.6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -45,25 +48,35 @@ def output_code(values, supply, prefix=""):
     return code
 
 
-def ideal_code(input_current, full_scale):
-    lsb = full_scale / 2**BITS
+def ideal_code(input_current, lsb):
     return min(max(math.floor(input_current / lsb), 0), 2**BITS - 1)
 
 
 def evaluate(values, prefix=""):
     supply = number(values, "supply")
-    full_scale = number(values, "full_scale")
+    reference = number(values, "iref_pin")
+    share = number(values, "reference_share")
     input_current = number(values, f"{prefix}iin_pin")
-    if supply <= 0 or full_scale <= 0:
-        raise MeasureError("supply and full scale must be positive")
+    if supply <= 0 or reference <= 0 or share <= 0:
+        raise MeasureError("supply, reference current and reference share must be positive")
+    # the LSB follows the current that reaches IREF, not the nominal 40 uA
+    lsb = share * reference / 2**BITS
     code = output_code(values, supply, prefix)
-    ideal = ideal_code(input_current, full_scale)
+    ideal = ideal_code(input_current, lsb)
     return {
         f"{prefix}code": code,
         f"{prefix}ideal_code": ideal,
         f"{prefix}code_error_lsb": abs(code - ideal),
-        f"{prefix}input_lsb": input_current / (full_scale / 2**BITS),
+        f"{prefix}input_lsb": input_current / lsb,
+        f"{prefix}input_position_lsb": input_current / lsb - math.floor(input_current / lsb),
     }
+
+
+def off_centre(figures, prefix=""):
+    position = figures[f"{prefix}input_position_lsb"]
+    if not CENTRE_LOW <= position <= CENTRE_HIGH:
+        return f"{prefix}input sits at {position:.3f} of its LSB, outside {CENTRE_LOW} to {CENTRE_HIGH}"
+    return None
 
 
 def main(arguments):
@@ -85,7 +98,10 @@ def main(arguments):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    faults = [fault for fault in (off_centre(figures, prefix) for prefix in prefixes or [""]) if fault]
+    for fault in faults:
+        print(f"error: {fault}", file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

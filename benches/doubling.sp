@@ -36,6 +36,7 @@ rnc4 inc4 vss 10meg
 cnc4 inc4 vss 1p
 
 * SWITCH DRIVERS
+* the core's lines come from the macro's own drivers, the bench's steering lines from a plain buffer pair
 .subckt driver in out out_b vdd vss
 xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_4
 xinv out vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
@@ -52,34 +53,24 @@ xp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42
 * first at full scale and the second at the point, and cell P is read in phase 1 of the next period.
 vgaf gaf_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgaf gaf_source gaf_in 1k
-xdrivegaf gaf_in gaf gaf_b vdd vss driver
 vgas gas_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgas gas_source gas_in 1k
-xdrivegas gas_in gas gas_b vdd vss driver
 vgbf gbf_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgbf gbf_source gbf_in 1k
-xdrivegbf gbf_in gbf gbf_b vdd vss driver
 vgbs gbs_source vss pwl(0 0 {0.2n} 0 {0.2n+200p} {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgbs gbs_source gbs_in 1k
-xdrivegbs gbs_in gbs gbs_b vdd vss driver
 vgpf gpf_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*mode} {3.45*tclk} {vdd*mode} {3.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgpf gpf_source gpf_in 1k
-xdrivegpf gpf_in gpf gpf_b vdd vss driver
 vgps gps_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*(1-mode)} {3.45*tclk} {vdd*(1-mode)} {3.45*tclk+200p} 0 {4*tclk} 0) r=0
 rgps gps_source gps_in 1k
-xdrivegps gps_in gps gps_b vdd vss driver
 vsa sa_source vss pwl(0 {vdd} {1.3n} {vdd} {1.3n+200p} 0 {tclk+0.3n} 0 {tclk+0.3n+200p} {vdd} {2*tclk+1.3n} {vdd} {2*tclk+1.3n+200p} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
 rsa sa_source sa_in 1k
-xdrivesa sa_in sa sa_b vdd vss driver
 vsk sk_source vss pwl(0 0 {2*tclk+0.3n} 0 {2*tclk+0.3n+200p} {vdd} {3*tclk+1.3n} {vdd} {3*tclk+1.3n+200p} 0 {4*tclk} 0) r=0
 rsk sk_source sk_in 1k
-xdrivesk sk_in sk sk_b vdd vss driver
 vsb sb_source vss pwl(0 {vdd} {1.3n} {vdd} {1.3n+200p} 0 {2*tclk+0.3n} 0 {2*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
 rsb sb_source sb_in 1k
-xdrivesb sb_in sb sb_b vdd vss driver
 vsp sp_source vss pwl(0 {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+200p} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {4*tclk} {vdd}) r=0
 rsp sp_source sp_in 1k
-xdrivesp sp_in sp sp_b vdd vss driver
 vsi si_source vss pwl(0 0 {tclk+0.3n} 0 {tclk+0.3n+200p} {vdd} {3*tclk+1.3n} {vdd} {3*tclk+1.3n+200p} 0 {4*tclk} 0) r=0
 rsi si_source si_in 1k
 xdrivesi si_in si si_b vdd vss driver
@@ -89,6 +80,12 @@ xdrivesd sd_in sd sd_b vdd vss driver
 vsl sl_source vss pwl(0 0 {0.3n} 0 {0.3n+200p} {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+200p} 0 {4*tclk} 0) r=0
 rsl sl_source sl_in 1k
 xdrivesl sl_in sl sl_b vdd vss driver
+
+* CORE DRIVERS
+xdrivers gaf_in gas_in gbf_in gbs_in gpf_in gps_in sa_in sk_in sb_in sp_in vss vss vss vss
++ gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gpf_p gpf_pd gps gps_b gps_p gps_pd
++ sa sa_b sk sk_b sb sb_b sp sp_b unused_si unused_si_b unused_sid unused_sid_b unused_sr unused_sr_b
++ unused_srd unused_srd_b unused_sc unused_sc_b unused_st unused_st_b vdd vss tonsi_drivers
 
 * INPUT
 iin vss in pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} {0.5*fullscale} {7.5*tclk} {0.5*fullscale} {7.5*tclk+1n} {fullscale} {11.5*tclk} {fullscale} {11.5*tclk+1n} 0 {15.5*tclk} 0 {15.5*tclk+1n} {fullscale} {19.5*tclk} {fullscale} {19.5*tclk+1n} {0.25*fullscale} {23.5*tclk} {0.25*fullscale} {23.5*tclk+1n} {fullscale} {27.5*tclk} {fullscale} {27.5*tclk+1n} {0.5*fullscale} {31.5*tclk} {0.5*fullscale} {31.5*tclk+1n} {fullscale} {35.5*tclk} {fullscale} {35.5*tclk+1n} {0.75*fullscale} {39.5*tclk} {0.75*fullscale} {39.5*tclk+1n} {fullscale} {43.5*tclk} {fullscale} {43.5*tclk+1n} {fullscale} {47.5*tclk} {fullscale} {47.5*tclk+1n} {fullscale})
@@ -116,8 +113,9 @@ cloadbias load vss 1p
 
 * DUT
 cs s vss 0.2p   ; wire and device estimate
-xcore s ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gps gps_b
-+ sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_core
+xcore inputa inputb inputp ipc1 ipc2 ipc4 inc1 inc2 inc4 gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b
++ gpf gpf_b gpf_p gpf_pd gps gps_b gps_p gps_pd vdd vss tonsi_core
+xsteering s inputa inputb inputp ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_steering
 
 * reltol 1e-5, because the default leaves tens of nanoamperes of numerical error in the held currents
 .options reltol=1e-5

@@ -3,6 +3,7 @@ Input and reference mirror ratios
 .param mode=1
 .param full={mode > 0.5 ? 40u : 10u}
 .csparam full={full}
+.csparam tenth={0.1 * full}
 .csparam share={mode > 0.5 ? 1 : 0.25}
 .csparam logic_high={vdd}
 
@@ -39,11 +40,15 @@ xload_ink1 ink1 ink1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 xload_ink2 ink2 ink2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT
-* the user's output stage sinks iin_set from the pin; vin reads the current that leaves the macro
-iin iin_src vss 4u
+* the user's output stage sinks the input from the pin; vin reads the current that leaves the macro
+* for the transient, a small step near full scale and one near the bottom
+iin iin_src vss dc {full} pwl(0 {0.9 * full} 300n {0.9 * full} 301n {full} 800n {full} 820n {0.05 * full}
++ 1.5u {0.05 * full} 1.501u {0.06 * full} 3u {0.06 * full})
 rin iin_src vss 10meg
 cin iin_src vss 1p
 vin iin iin_src 0
+* a current source through 10 MOhm has a false operating point with the pin hundreds of volts below ground
+.nodeset v(iin)={vdd / 2}
 
 * STEERING
 * static levels through 1 kOhm, input mirror on s and reference dumped to start
@@ -77,19 +82,30 @@ cs s vss 0.2p ; wire and device estimate
 .control
 set num_threads=1
 
-* input mirror at a tenth of full scale and at full scale
-alter iin dc = 0.1*full
-op
-let in_error_10_pct = 100*(i(vsum)/i(vin) - 1)
-let pin_10_v = v(iin)
-print in_error_10_pct pin_10_v
-alter iin dc = full
-op
-let in_error_100_pct = 100*(i(vsum)/i(vin) - 1)
-let pin_100_v = v(iin)
-let bias_supply_ua = -1e6*i(vdd_bias)
-print in_error_100_pct pin_100_v bias_supply_ua
+* INPUT RATIO
+* swept up from a tenth of full scale, so each point starts from the last
+dc iin $&tenth $&full $&tenth
+let top = length(i(vin)) - 1
+let pin_tenth = i(vin)[0]
+let out_tenth = i(vsum)[0]
+let pin_full = i(vin)[top]
+let out_full = i(vsum)[top]
+let pin_10_v = v(iin)[0]
+let pin_100_v = v(iin)[top]
+let bias_supply_ua = -1e6 * i(vdd_bias)[top]
+print pin_tenth out_tenth pin_full out_full pin_10_v pin_100_v bias_supply_ua
 
+* REGULATION LOOPS
+* the output current around a small input step near full scale and one near the bottom
+tran 0.2n 3u
+meas tran start_high avg i(vsum) from=250n to=300n
+meas tran peak_high max i(vsum) from=300n to=800n
+meas tran final_high avg i(vsum) from=750n to=800n
+meas tran start_low avg i(vsum) from=1.45u to=1.5u
+meas tran peak_low max i(vsum) from=1.5u to=3u
+meas tran final_low avg i(vsum) from=2.95u to=3u
+
+* REFERENCE RATIO
 * reference onto s with the input dumped, against the current that enters the iref pin
 alter vsi dc = 0
 alter vsi_b dc = logic_high
@@ -100,9 +116,10 @@ alter vsr_b dc = 0
 alter vsrd dc = 0
 alter vsrd_b dc = logic_high
 op
-let ref_ua = -1e6*i(vsum)
-let ref_error_pct = 100*(-i(vsum)/(share*i(viref)) - 1)
-print ref_ua ref_error_pct
+let reference_pin = i(viref)
+let reference_out = -i(vsum)
+let reference_share = share
+print reference_pin reference_out reference_share
 .endc
 
 .end

@@ -32,6 +32,7 @@ cin iin 0 1p
 * MACRO
 xmacro iin iref clk mode pd start done d0 d1 d2 d3 d4 d5 d6 d7 vdd vss tonsi_macro
 
+.save vss#branch vdd#branch
 .tran 0.5n {tstop}
 
 * MEASURES

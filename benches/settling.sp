@@ -37,6 +37,7 @@ rnc4 inc4 vss 10meg
 cnc4 inc4 vss 1p
 
 * SWITCH DRIVERS
+* the core's lines come from the macro's own drivers, the bench's steering lines from a plain buffer pair
 .subckt driver in out out_b vdd vss
 xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_4
 xinv out vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
@@ -54,34 +55,24 @@ xp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=42
 * and P samples twice full scale and then zero, and zero and zero. Each held current is read into a load.
 vgaf gaf_source vss pwl(0 {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+200p} 0 {5*tclk+0.2n} 0 {5*tclk+0.2n+200p} {vdd*mode} {5.45*tclk} {vdd*mode} {5.45*tclk+200p} 0 {6*tclk+0.2n} 0 {6*tclk+0.2n+200p} {vdd*mode} {6.45*tclk} {vdd*mode} {6.45*tclk+200p} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+200p} {vdd*mode} {7.45*tclk} {vdd*mode} {7.45*tclk+200p} 0 {8*tclk+0.2n} 0 {8*tclk+0.2n+200p} {vdd*mode} {8.45*tclk} {vdd*mode} {8.45*tclk+200p} 0 {11*tclk+0.2n} 0 {11*tclk+0.2n+200p} {vdd*mode} {11.45*tclk} {vdd*mode} {11.45*tclk+200p} 0 {13*tclk+0.2n} 0 {13*tclk+0.2n+200p} {vdd*mode} {13.45*tclk} {vdd*mode} {13.45*tclk+200p} 0 {15*tclk+0.2n} 0 {15*tclk+0.2n+200p} {vdd*mode} {15.45*tclk} {vdd*mode} {15.45*tclk+200p} 0 {19*tclk+0.2n} 0 {19*tclk+0.2n+200p} {vdd*mode} {19.45*tclk} {vdd*mode} {19.45*tclk+200p} 0 {22*tclk+0.2n} 0 {22*tclk+0.2n+200p} {vdd*mode} {22.45*tclk} {vdd*mode} {22.45*tclk+200p} 0 {23*tclk+0.2n} 0 {23*tclk+0.2n+200p} {vdd*mode} {23.45*tclk} {vdd*mode} {23.45*tclk+200p} 0 {24*tclk+0.2n} 0 {24*tclk+0.2n+200p} {vdd*mode} {24.45*tclk} {vdd*mode} {24.45*tclk+200p} 0 {25*tclk+0.2n} 0 {25*tclk+0.2n+200p} {vdd*mode} {25.45*tclk} {vdd*mode} {25.45*tclk+200p} 0 {26*tclk+0.2n} 0 {26*tclk+0.2n+200p} {vdd*mode} {26.45*tclk} {vdd*mode} {26.45*tclk+200p} 0 {27*tclk+0.2n} 0 {27*tclk+0.2n+200p} {vdd*mode} {27.45*tclk} {vdd*mode} {27.45*tclk+200p} 0 {28*tclk+0.2n} 0 {28*tclk+0.2n+200p} {vdd*mode} {28.45*tclk} {vdd*mode} {28.45*tclk+200p} 0)
 rgaf gaf_source gaf_in 1k
-xdrivegaf gaf_in gaf gaf_b vdd vss driver
 vgas gas_source vss pwl(0 {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+200p} 0 {5*tclk+0.2n} 0 {5*tclk+0.2n+200p} {vdd*(1-mode)} {5.45*tclk} {vdd*(1-mode)} {5.45*tclk+200p} 0 {6*tclk+0.2n} 0 {6*tclk+0.2n+200p} {vdd*(1-mode)} {6.45*tclk} {vdd*(1-mode)} {6.45*tclk+200p} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+200p} {vdd*(1-mode)} {7.45*tclk} {vdd*(1-mode)} {7.45*tclk+200p} 0 {8*tclk+0.2n} 0 {8*tclk+0.2n+200p} {vdd*(1-mode)} {8.45*tclk} {vdd*(1-mode)} {8.45*tclk+200p} 0 {11*tclk+0.2n} 0 {11*tclk+0.2n+200p} {vdd*(1-mode)} {11.45*tclk} {vdd*(1-mode)} {11.45*tclk+200p} 0 {13*tclk+0.2n} 0 {13*tclk+0.2n+200p} {vdd*(1-mode)} {13.45*tclk} {vdd*(1-mode)} {13.45*tclk+200p} 0 {15*tclk+0.2n} 0 {15*tclk+0.2n+200p} {vdd*(1-mode)} {15.45*tclk} {vdd*(1-mode)} {15.45*tclk+200p} 0 {19*tclk+0.2n} 0 {19*tclk+0.2n+200p} {vdd*(1-mode)} {19.45*tclk} {vdd*(1-mode)} {19.45*tclk+200p} 0 {22*tclk+0.2n} 0 {22*tclk+0.2n+200p} {vdd*(1-mode)} {22.45*tclk} {vdd*(1-mode)} {22.45*tclk+200p} 0 {23*tclk+0.2n} 0 {23*tclk+0.2n+200p} {vdd*(1-mode)} {23.45*tclk} {vdd*(1-mode)} {23.45*tclk+200p} 0 {24*tclk+0.2n} 0 {24*tclk+0.2n+200p} {vdd*(1-mode)} {24.45*tclk} {vdd*(1-mode)} {24.45*tclk+200p} 0 {25*tclk+0.2n} 0 {25*tclk+0.2n+200p} {vdd*(1-mode)} {25.45*tclk} {vdd*(1-mode)} {25.45*tclk+200p} 0 {26*tclk+0.2n} 0 {26*tclk+0.2n+200p} {vdd*(1-mode)} {26.45*tclk} {vdd*(1-mode)} {26.45*tclk+200p} 0 {27*tclk+0.2n} 0 {27*tclk+0.2n+200p} {vdd*(1-mode)} {27.45*tclk} {vdd*(1-mode)} {27.45*tclk+200p} 0 {28*tclk+0.2n} 0 {28*tclk+0.2n+200p} {vdd*(1-mode)} {28.45*tclk} {vdd*(1-mode)} {28.45*tclk+200p} 0)
 rgas gas_source gas_in 1k
-xdrivegas gas_in gas gas_b vdd vss driver
 vgbf gbf_source vss pwl(0 {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*mode} {3.45*tclk} {vdd*mode} {3.45*tclk+200p} 0 {4*tclk+0.2n} 0 {4*tclk+0.2n+200p} {vdd*mode} {4.45*tclk} {vdd*mode} {4.45*tclk+200p} 0 {5*tclk+0.2n} 0 {5*tclk+0.2n+200p} {vdd*mode} {5.45*tclk} {vdd*mode} {5.45*tclk+200p} 0 {6*tclk+0.2n} 0 {6*tclk+0.2n+200p} {vdd*mode} {6.45*tclk} {vdd*mode} {6.45*tclk+200p} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+200p} {vdd*mode} {7.45*tclk} {vdd*mode} {7.45*tclk+200p} 0 {8*tclk+0.2n} 0 {8*tclk+0.2n+200p} {vdd*mode} {8.45*tclk} {vdd*mode} {8.45*tclk+200p} 0 {9*tclk+0.2n} 0 {9*tclk+0.2n+200p} {vdd*mode} {9.45*tclk} {vdd*mode} {9.45*tclk+200p} 0 {10*tclk+0.2n} 0 {10*tclk+0.2n+200p} {vdd*mode} {10.45*tclk} {vdd*mode} {10.45*tclk+200p} 0 {11*tclk+0.2n} 0 {11*tclk+0.2n+200p} {vdd*mode} {11.45*tclk} {vdd*mode} {11.45*tclk+200p} 0 {12*tclk+0.2n} 0 {12*tclk+0.2n+200p} {vdd*mode} {12.45*tclk} {vdd*mode} {12.45*tclk+200p} 0 {13*tclk+0.2n} 0 {13*tclk+0.2n+200p} {vdd*mode} {13.45*tclk} {vdd*mode} {13.45*tclk+200p} 0 {14*tclk+0.2n} 0 {14*tclk+0.2n+200p} {vdd*mode} {14.45*tclk} {vdd*mode} {14.45*tclk+200p} 0 {15*tclk+0.2n} 0 {15*tclk+0.2n+200p} {vdd*mode} {15.45*tclk} {vdd*mode} {15.45*tclk+200p} 0 {16*tclk+0.2n} 0 {16*tclk+0.2n+200p} {vdd*mode} {16.45*tclk} {vdd*mode} {16.45*tclk+200p} 0 {17*tclk+0.2n} 0 {17*tclk+0.2n+200p} {vdd*mode} {17.45*tclk} {vdd*mode} {17.45*tclk+200p} 0 {18*tclk+0.2n} 0 {18*tclk+0.2n+200p} {vdd*mode} {18.45*tclk} {vdd*mode} {18.45*tclk+200p} 0 {19*tclk+0.2n} 0 {19*tclk+0.2n+200p} {vdd*mode} {19.45*tclk} {vdd*mode} {19.45*tclk+200p} 0 {20*tclk+0.2n} 0 {20*tclk+0.2n+200p} {vdd*mode} {20.45*tclk} {vdd*mode} {20.45*tclk+200p} 0 {22*tclk+0.2n} 0 {22*tclk+0.2n+200p} {vdd*mode} {22.45*tclk} {vdd*mode} {22.45*tclk+200p} 0 {23*tclk+0.2n} 0 {23*tclk+0.2n+200p} {vdd*mode} {23.45*tclk} {vdd*mode} {23.45*tclk+200p} 0 {24*tclk+0.2n} 0 {24*tclk+0.2n+200p} {vdd*mode} {24.45*tclk} {vdd*mode} {24.45*tclk+200p} 0 {25*tclk+0.2n} 0 {25*tclk+0.2n+200p} {vdd*mode} {25.45*tclk} {vdd*mode} {25.45*tclk+200p} 0 {26*tclk+0.2n} 0 {26*tclk+0.2n+200p} {vdd*mode} {26.45*tclk} {vdd*mode} {26.45*tclk+200p} 0 {27*tclk+0.2n} 0 {27*tclk+0.2n+200p} {vdd*mode} {27.45*tclk} {vdd*mode} {27.45*tclk+200p} 0 {28*tclk+0.2n} 0 {28*tclk+0.2n+200p} {vdd*mode} {28.45*tclk} {vdd*mode} {28.45*tclk+200p} 0)
 rgbf gbf_source gbf_in 1k
-xdrivegbf gbf_in gbf gbf_b vdd vss driver
 vgbs gbs_source vss pwl(0 {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*(1-mode)} {3.45*tclk} {vdd*(1-mode)} {3.45*tclk+200p} 0 {4*tclk+0.2n} 0 {4*tclk+0.2n+200p} {vdd*(1-mode)} {4.45*tclk} {vdd*(1-mode)} {4.45*tclk+200p} 0 {5*tclk+0.2n} 0 {5*tclk+0.2n+200p} {vdd*(1-mode)} {5.45*tclk} {vdd*(1-mode)} {5.45*tclk+200p} 0 {6*tclk+0.2n} 0 {6*tclk+0.2n+200p} {vdd*(1-mode)} {6.45*tclk} {vdd*(1-mode)} {6.45*tclk+200p} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+200p} {vdd*(1-mode)} {7.45*tclk} {vdd*(1-mode)} {7.45*tclk+200p} 0 {8*tclk+0.2n} 0 {8*tclk+0.2n+200p} {vdd*(1-mode)} {8.45*tclk} {vdd*(1-mode)} {8.45*tclk+200p} 0 {9*tclk+0.2n} 0 {9*tclk+0.2n+200p} {vdd*(1-mode)} {9.45*tclk} {vdd*(1-mode)} {9.45*tclk+200p} 0 {10*tclk+0.2n} 0 {10*tclk+0.2n+200p} {vdd*(1-mode)} {10.45*tclk} {vdd*(1-mode)} {10.45*tclk+200p} 0 {11*tclk+0.2n} 0 {11*tclk+0.2n+200p} {vdd*(1-mode)} {11.45*tclk} {vdd*(1-mode)} {11.45*tclk+200p} 0 {12*tclk+0.2n} 0 {12*tclk+0.2n+200p} {vdd*(1-mode)} {12.45*tclk} {vdd*(1-mode)} {12.45*tclk+200p} 0 {13*tclk+0.2n} 0 {13*tclk+0.2n+200p} {vdd*(1-mode)} {13.45*tclk} {vdd*(1-mode)} {13.45*tclk+200p} 0 {14*tclk+0.2n} 0 {14*tclk+0.2n+200p} {vdd*(1-mode)} {14.45*tclk} {vdd*(1-mode)} {14.45*tclk+200p} 0 {15*tclk+0.2n} 0 {15*tclk+0.2n+200p} {vdd*(1-mode)} {15.45*tclk} {vdd*(1-mode)} {15.45*tclk+200p} 0 {16*tclk+0.2n} 0 {16*tclk+0.2n+200p} {vdd*(1-mode)} {16.45*tclk} {vdd*(1-mode)} {16.45*tclk+200p} 0 {17*tclk+0.2n} 0 {17*tclk+0.2n+200p} {vdd*(1-mode)} {17.45*tclk} {vdd*(1-mode)} {17.45*tclk+200p} 0 {18*tclk+0.2n} 0 {18*tclk+0.2n+200p} {vdd*(1-mode)} {18.45*tclk} {vdd*(1-mode)} {18.45*tclk+200p} 0 {19*tclk+0.2n} 0 {19*tclk+0.2n+200p} {vdd*(1-mode)} {19.45*tclk} {vdd*(1-mode)} {19.45*tclk+200p} 0 {20*tclk+0.2n} 0 {20*tclk+0.2n+200p} {vdd*(1-mode)} {20.45*tclk} {vdd*(1-mode)} {20.45*tclk+200p} 0 {22*tclk+0.2n} 0 {22*tclk+0.2n+200p} {vdd*(1-mode)} {22.45*tclk} {vdd*(1-mode)} {22.45*tclk+200p} 0 {23*tclk+0.2n} 0 {23*tclk+0.2n+200p} {vdd*(1-mode)} {23.45*tclk} {vdd*(1-mode)} {23.45*tclk+200p} 0 {24*tclk+0.2n} 0 {24*tclk+0.2n+200p} {vdd*(1-mode)} {24.45*tclk} {vdd*(1-mode)} {24.45*tclk+200p} 0 {25*tclk+0.2n} 0 {25*tclk+0.2n+200p} {vdd*(1-mode)} {25.45*tclk} {vdd*(1-mode)} {25.45*tclk+200p} 0 {26*tclk+0.2n} 0 {26*tclk+0.2n+200p} {vdd*(1-mode)} {26.45*tclk} {vdd*(1-mode)} {26.45*tclk+200p} 0 {27*tclk+0.2n} 0 {27*tclk+0.2n+200p} {vdd*(1-mode)} {27.45*tclk} {vdd*(1-mode)} {27.45*tclk+200p} 0 {28*tclk+0.2n} 0 {28*tclk+0.2n+200p} {vdd*(1-mode)} {28.45*tclk} {vdd*(1-mode)} {28.45*tclk+200p} 0)
 rgbs gbs_source gbs_in 1k
-xdrivegbs gbs_in gbs gbs_b vdd vss driver
 vgpf gpf_source vss pwl(0 {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*mode} {3.45*tclk} {vdd*mode} {3.45*tclk+200p} 0 {4*tclk+0.2n} 0 {4*tclk+0.2n+200p} {vdd*mode} {4.45*tclk} {vdd*mode} {4.45*tclk+200p} 0 {5*tclk+0.2n} 0 {5*tclk+0.2n+200p} {vdd*mode} {5.45*tclk} {vdd*mode} {5.45*tclk+200p} 0 {6*tclk+0.2n} 0 {6*tclk+0.2n+200p} {vdd*mode} {6.45*tclk} {vdd*mode} {6.45*tclk+200p} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+200p} {vdd*mode} {7.45*tclk} {vdd*mode} {7.45*tclk+200p} 0 {8*tclk+0.2n} 0 {8*tclk+0.2n+200p} {vdd*mode} {8.45*tclk} {vdd*mode} {8.45*tclk+200p} 0 {9*tclk+0.2n} 0 {9*tclk+0.2n+200p} {vdd*mode} {9.45*tclk} {vdd*mode} {9.45*tclk+200p} 0 {10*tclk+0.2n} 0 {10*tclk+0.2n+200p} {vdd*mode} {10.45*tclk} {vdd*mode} {10.45*tclk+200p} 0 {11*tclk+0.2n} 0 {11*tclk+0.2n+200p} {vdd*mode} {11.45*tclk} {vdd*mode} {11.45*tclk+200p} 0 {12*tclk+0.2n} 0 {12*tclk+0.2n+200p} {vdd*mode} {12.45*tclk} {vdd*mode} {12.45*tclk+200p} 0 {13*tclk+0.2n} 0 {13*tclk+0.2n+200p} {vdd*mode} {13.45*tclk} {vdd*mode} {13.45*tclk+200p} 0 {14*tclk+0.2n} 0 {14*tclk+0.2n+200p} {vdd*mode} {14.45*tclk} {vdd*mode} {14.45*tclk+200p} 0 {15*tclk+0.2n} 0 {15*tclk+0.2n+200p} {vdd*mode} {15.45*tclk} {vdd*mode} {15.45*tclk+200p} 0 {16*tclk+0.2n} 0 {16*tclk+0.2n+200p} {vdd*mode} {16.45*tclk} {vdd*mode} {16.45*tclk+200p} 0 {17*tclk+0.2n} 0 {17*tclk+0.2n+200p} {vdd*mode} {17.45*tclk} {vdd*mode} {17.45*tclk+200p} 0 {18*tclk+0.2n} 0 {18*tclk+0.2n+200p} {vdd*mode} {18.45*tclk} {vdd*mode} {18.45*tclk+200p} 0 {19*tclk+0.2n} 0 {19*tclk+0.2n+200p} {vdd*mode} {19.45*tclk} {vdd*mode} {19.45*tclk+200p} 0 {20*tclk+0.2n} 0 {20*tclk+0.2n+200p} {vdd*mode} {20.45*tclk} {vdd*mode} {20.45*tclk+200p} 0 {21*tclk+0.2n} 0 {21*tclk+0.2n+200p} {vdd*mode} {21.45*tclk} {vdd*mode} {21.45*tclk+200p} 0 {24*tclk+0.2n} 0 {24*tclk+0.2n+200p} {vdd*mode} {24.45*tclk} {vdd*mode} {24.45*tclk+200p} 0 {26*tclk+0.2n} 0 {26*tclk+0.2n+200p} {vdd*mode} {26.45*tclk} {vdd*mode} {26.45*tclk+200p} 0 {28*tclk+0.2n} 0 {28*tclk+0.2n+200p} {vdd*mode} {28.45*tclk} {vdd*mode} {28.45*tclk+200p} 0)
 rgpf gpf_source gpf_in 1k
-xdrivegpf gpf_in gpf gpf_b vdd vss driver
 vgps gps_source vss pwl(0 {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+200p} 0 {tclk+0.2n} 0 {tclk+0.2n+200p} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+200p} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+200p} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+200p} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+200p} {vdd*(1-mode)} {3.45*tclk} {vdd*(1-mode)} {3.45*tclk+200p} 0 {4*tclk+0.2n} 0 {4*tclk+0.2n+200p} {vdd*(1-mode)} {4.45*tclk} {vdd*(1-mode)} {4.45*tclk+200p} 0 {5*tclk+0.2n} 0 {5*tclk+0.2n+200p} {vdd*(1-mode)} {5.45*tclk} {vdd*(1-mode)} {5.45*tclk+200p} 0 {6*tclk+0.2n} 0 {6*tclk+0.2n+200p} {vdd*(1-mode)} {6.45*tclk} {vdd*(1-mode)} {6.45*tclk+200p} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+200p} {vdd*(1-mode)} {7.45*tclk} {vdd*(1-mode)} {7.45*tclk+200p} 0 {8*tclk+0.2n} 0 {8*tclk+0.2n+200p} {vdd*(1-mode)} {8.45*tclk} {vdd*(1-mode)} {8.45*tclk+200p} 0 {9*tclk+0.2n} 0 {9*tclk+0.2n+200p} {vdd*(1-mode)} {9.45*tclk} {vdd*(1-mode)} {9.45*tclk+200p} 0 {10*tclk+0.2n} 0 {10*tclk+0.2n+200p} {vdd*(1-mode)} {10.45*tclk} {vdd*(1-mode)} {10.45*tclk+200p} 0 {11*tclk+0.2n} 0 {11*tclk+0.2n+200p} {vdd*(1-mode)} {11.45*tclk} {vdd*(1-mode)} {11.45*tclk+200p} 0 {12*tclk+0.2n} 0 {12*tclk+0.2n+200p} {vdd*(1-mode)} {12.45*tclk} {vdd*(1-mode)} {12.45*tclk+200p} 0 {13*tclk+0.2n} 0 {13*tclk+0.2n+200p} {vdd*(1-mode)} {13.45*tclk} {vdd*(1-mode)} {13.45*tclk+200p} 0 {14*tclk+0.2n} 0 {14*tclk+0.2n+200p} {vdd*(1-mode)} {14.45*tclk} {vdd*(1-mode)} {14.45*tclk+200p} 0 {15*tclk+0.2n} 0 {15*tclk+0.2n+200p} {vdd*(1-mode)} {15.45*tclk} {vdd*(1-mode)} {15.45*tclk+200p} 0 {16*tclk+0.2n} 0 {16*tclk+0.2n+200p} {vdd*(1-mode)} {16.45*tclk} {vdd*(1-mode)} {16.45*tclk+200p} 0 {17*tclk+0.2n} 0 {17*tclk+0.2n+200p} {vdd*(1-mode)} {17.45*tclk} {vdd*(1-mode)} {17.45*tclk+200p} 0 {18*tclk+0.2n} 0 {18*tclk+0.2n+200p} {vdd*(1-mode)} {18.45*tclk} {vdd*(1-mode)} {18.45*tclk+200p} 0 {19*tclk+0.2n} 0 {19*tclk+0.2n+200p} {vdd*(1-mode)} {19.45*tclk} {vdd*(1-mode)} {19.45*tclk+200p} 0 {20*tclk+0.2n} 0 {20*tclk+0.2n+200p} {vdd*(1-mode)} {20.45*tclk} {vdd*(1-mode)} {20.45*tclk+200p} 0 {21*tclk+0.2n} 0 {21*tclk+0.2n+200p} {vdd*(1-mode)} {21.45*tclk} {vdd*(1-mode)} {21.45*tclk+200p} 0 {24*tclk+0.2n} 0 {24*tclk+0.2n+200p} {vdd*(1-mode)} {24.45*tclk} {vdd*(1-mode)} {24.45*tclk+200p} 0 {26*tclk+0.2n} 0 {26*tclk+0.2n+200p} {vdd*(1-mode)} {26.45*tclk} {vdd*(1-mode)} {26.45*tclk+200p} 0 {28*tclk+0.2n} 0 {28*tclk+0.2n+200p} {vdd*(1-mode)} {28.45*tclk} {vdd*(1-mode)} {28.45*tclk+200p} 0)
 rgps gps_source gps_in 1k
-xdrivegps gps_in gps gps_b vdd vss driver
 vsa sa_source vss pwl(0 0 {tclk+0.3n} 0 {tclk+0.3n+200p} {vdd} {3*tclk+1.3n} {vdd} {3*tclk+1.3n+200p} 0 {8*tclk+0.3n} 0 {8*tclk+0.3n+200p} {vdd} {9*tclk+1.3n} {vdd} {9*tclk+1.3n+200p} 0 {11*tclk+0.3n} 0 {11*tclk+0.3n+200p} {vdd} {17*tclk+1.3n} {vdd} {17*tclk+1.3n+200p} 0 {18*tclk+0.3n} 0 {18*tclk+0.3n+200p} {vdd} {20*tclk+1.3n} {vdd} {20*tclk+1.3n+200p} 0 {21*tclk+0.3n} 0 {21*tclk+0.3n+200p} {vdd} {22*tclk+1.3n} {vdd} {22*tclk+1.3n+200p} 0)
 rsa sa_source sa_in 1k
-xdrivesa sa_in sa sa_b vdd vss driver
 vsk sk_source vss pwl(0 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {5*tclk+1.3n} {vdd} {5*tclk+1.3n+200p} 0 {9*tclk+0.3n} 0 {9*tclk+0.3n+200p} {vdd} {11*tclk+1.3n} {vdd} {11*tclk+1.3n+200p} 0 {17*tclk+0.3n} 0 {17*tclk+0.3n+200p} {vdd} {18*tclk+1.3n} {vdd} {18*tclk+1.3n+200p} 0 {20*tclk+0.3n} 0 {20*tclk+0.3n+200p} {vdd} {21*tclk+1.3n} {vdd} {21*tclk+1.3n+200p} 0)
 rsk sk_source sk_in 1k
-xdrivesk sk_in sk sk_b vdd vss driver
 vsb sb_source vss pwl(0 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+200p} {vdd} {5*tclk+1.3n} {vdd} {5*tclk+1.3n+200p} 0 {20*tclk+0.3n} 0 {20*tclk+0.3n+200p} {vdd} {22*tclk+1.3n} {vdd} {22*tclk+1.3n+200p} 0)
 rsb sb_source sb_in 1k
-xdrivesb sb_in sb sb_b vdd vss driver
 vsp sp_source vss pwl(0 0 {5*tclk+0.3n} 0 {5*tclk+0.3n+200p} {vdd} {7*tclk+1.3n} {vdd} {7*tclk+1.3n+200p} 0 {21*tclk+0.3n} 0 {21*tclk+0.3n+200p} {vdd} {28*tclk+1.3n} {vdd} {28*tclk+1.3n+200p} 0)
 rsp sp_source sp_in 1k
-xdrivesp sp_in sp sp_b vdd vss driver
 vsi si_source vss pwl(0 0 {tclk+0.3n} 0 {tclk+0.3n+200p} {vdd} {7*tclk+1.3n} {vdd} {7*tclk+1.3n+200p} 0 {8*tclk+0.3n} 0 {8*tclk+0.3n+200p} {vdd} {9*tclk+1.3n} {vdd} {9*tclk+1.3n+200p} 0 {11*tclk+0.3n} 0 {11*tclk+0.3n+200p} {vdd} {12*tclk+1.3n} {vdd} {12*tclk+1.3n+200p} 0 {13*tclk+0.3n} 0 {13*tclk+0.3n+200p} {vdd} {14*tclk+1.3n} {vdd} {14*tclk+1.3n+200p} 0 {15*tclk+0.3n} 0 {15*tclk+0.3n+200p} {vdd} {16*tclk+1.3n} {vdd} {16*tclk+1.3n+200p} 0 {19*tclk+0.3n} 0 {19*tclk+0.3n+200p} {vdd} {21*tclk+1.3n} {vdd} {21*tclk+1.3n+200p} 0 {24*tclk+0.3n} 0 {24*tclk+0.3n+200p} {vdd} {25*tclk+1.3n} {vdd} {25*tclk+1.3n+200p} 0 {26*tclk+0.3n} 0 {26*tclk+0.3n+200p} {vdd} {27*tclk+1.3n} {vdd} {27*tclk+1.3n+200p} 0)
 rsi si_source si_in 1k
 xdrivesi si_in si si_b vdd vss driver
@@ -94,6 +85,12 @@ xdrivesl sl_in sl sl_b vdd vss driver
 vsm sm_source vss pwl(0 0 {12*tclk+0.3n} 0 {12*tclk+0.3n+200p} {vdd} {13*tclk+1.3n} {vdd} {13*tclk+1.3n+200p} 0 {14*tclk+0.3n} 0 {14*tclk+0.3n+200p} {vdd} {15*tclk+1.3n} {vdd} {15*tclk+1.3n+200p} 0 {16*tclk+0.3n} 0 {16*tclk+0.3n+200p} {vdd} {17*tclk+1.3n} {vdd} {17*tclk+1.3n+200p} 0 {18*tclk+0.3n} 0 {18*tclk+0.3n+200p} {vdd} {19*tclk+1.3n} {vdd} {19*tclk+1.3n+200p} 0)
 rsm sm_source sm_in 1k
 xdrivesm sm_in sm sm_b vdd vss driver
+
+* CORE DRIVERS
+xdrivers gaf_in gas_in gbf_in gbs_in gpf_in gps_in sa_in sk_in sb_in sp_in vss vss vss vss
++ gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gpf_p gpf_pd gps gps_b gps_p gps_pd
++ sa sa_b sk sk_b sb sb_b sp sp_b unused_si unused_si_b unused_sid unused_sid_b unused_sr unused_sr_b
++ unused_srd unused_srd_b unused_sc unused_sc_b unused_st unused_st_b vdd vss tonsi_drivers
 
 * INPUT
 * the step source has no 1 pF across it, so the step reaches s with its own 200 ps edge
@@ -126,8 +123,9 @@ csourcebias source vss 1p
 
 * DUT
 cs s vss 0.2p   ; wire and device estimate
-xcore s ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gps gps_b
-+ sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_core
+xcore inputa inputb inputp ipc1 ipc2 ipc4 inc1 inc2 inc4 gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b
++ gpf gpf_b gpf_p gpf_pd gps gps_b gps_p gps_pd vdd vss tonsi_core
+xsteering s inputa inputb inputp ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_steering
 
 * reltol 1e-5, because the default leaves tens of nanoamperes of numerical error in the held currents
 .options reltol=1e-5

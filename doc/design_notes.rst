@@ -146,3 +146,68 @@ deck shows it). The next run set the gates by number and was ignored with "IC on
 non-existent node", because the memory gates had been renamed in the core. The bench now
 names ``gatea``, ``gateb`` and ``gatep``, starts P's gate at 1.7 V (the lowest supply, within
 0.2 V of vdd at every corner), and keeps ``{vdd}`` only on the top-level input pin.
+
+What sets the doubling spread
+-----------------------------
+
+The doubling error under mismatch of the first cut (224.9 nA, 3 sigma of 30 samples at tt, fast
+mode, schematic) was broken down by sensitivity runs. In the kit, threshold voltage is the only
+mismatch term, with sigma(Vt) = A / sqrt(W L). Each device of the core, of the steering leaf and
+of the bench's load and dump was given, one at a time, a gate shift of its own 1 sigma, and the
+doubling bench was run at tt, fast mode, for inputs of 0, 10 and 20 uA (scratch runs of the
+``doubling`` deck with the first-cut core). The shares add as squares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - 0 uA (nA)
+     - 10 uA (nA)
+     - 20 uA (nA)
+   * - P gate switch and dummies, both halves
+     - 37.1
+     - 47.0
+     - 51.6
+   * - P regulation amplifier and its load
+     - 3.0
+     - 5.8
+     - 4.8
+   * - P bias source
+     - 3.4
+     - 6.4
+     - 3.3
+   * - A regulation amplifier and its load
+     - 0.5
+     - 6.5
+     - 3.4
+   * - A gate switch and dummy
+     - 4.4
+     - 4.3
+     - 5.2
+   * - B gate switch and dummy
+     - 5.2
+     - 5.0
+     - 5.5
+   * - A bias source
+     - 4.4
+     - 0.5
+     - 0.2
+   * - parking node and bench devices
+     - 1.3
+     - 0.4
+     - 3.4
+   * - every memory and cascode (largest)
+     - 1.0
+     - 1.0
+     - 1.0
+   * - all, root sum of squares
+     - 38.3
+     - 48.7
+     - 52.7
+
+The sum matches the sampled sigma of the same points (39.5, 44.7 and 50.1 nA), so the linear
+breakdown holds. Cell P's complementary gate switch carries 97 % of the variance, and within it
+the pfet_01v8_lvt dummy (16.4 mV sigma, 31 to 41 nA) and switch half (11.6 mV, 17 to 29 nA). A
+charge mismatch of Cox sqrt(W L) A sigma(Vt) reaches P's gate, where it costs gm/Cg, about
+0.5 nA per aC. The memories and cascodes hardly count, because each cell holds what it sampled.
+The NMOS cells' switches on nfet_01v8 at minimum length cost about 5 nA each.

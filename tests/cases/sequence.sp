@@ -51,7 +51,7 @@ rcmp cmp_source cmp 1k
 xcontroller clk pd mode start cmp gaf_en gas_en gbf_en gbs_en gpf_en gps_en sa_en sk_en sb_en sp_en si_en sr_en sc_en st_en
 + done d0 d1 d2 d3 d4 d5 d6 d7 vdd vss tonsi_controller
 xdrivers gaf_en gas_en gbf_en gbs_en gpf_en gps_en sa_en sk_en sb_en sp_en si_en sr_en sc_en st_en
-+ gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gps gps_b
++ gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b gpf gpf_b gpf_p gpf_pd gps gps_b gps_p gps_pd
 + sa sa_b sk sk_b sb sb_b sp sp_b si si_b sid sid_b sr sr_b srd srd_b sc sc_b st st_b vdd vss tonsi_drivers
 
 * SWITCH LOADS
@@ -66,6 +66,8 @@ xgbf gbf gbf_b switch_gates
 xgbs gbs gbs_b switch_gates
 xgpf gpf gpf_b switch_gates
 xgps gps gps_b switch_gates
+xgpf_p gpf_p gpf_pd switch_gates
+xgps_p gps_p gps_pd switch_gates
 xsa sa sa_b switch_gates
 xsk sk sk_b switch_gates
 xsb sb sb_b switch_gates

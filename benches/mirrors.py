@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Mirror ratios, gain error and regulation-loop overshoot, from the mirrors bench's log."""
+
+import math
+import os
+import re
+import sys
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_measures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if match:
+            values[match[1].lower()] = match[2]
+    return values
+
+
+def number(values, name):
+    if name not in values:
+        raise MeasureError(f"no measure {name} in the log")
+    if not re.fullmatch(NUMBER, values[name]):
+        raise MeasureError(f"measure {name} is not a number: {values[name]!r}")
+    value = float(values[name])
+    if not math.isfinite(value):
+        raise MeasureError(f"measure {name} is not finite")
+    return value
+
+
+def ratio_error_pct(output, reference):
+    if reference <= 0 or output <= 0:
+        raise MeasureError("mirror currents must flow in their own direction")
+    return 100 * (output / reference - 1)
+
+
+def overshoot_pct(start, peak, final):
+    # the peak is taken over a window that ends where the final value is read, so it is never below it
+    if final <= start:
+        raise MeasureError("the output did not rise with the input step")
+    if peak < max(start, final):
+        raise MeasureError("the peak lies below the settled output")
+    return 100 * (peak - final) / (final - start)
+
+
+def evaluate(values):
+    share = number(values, "reference_share")
+    if share not in (1.0, 0.25):
+        raise MeasureError(f"reference share {share} is neither 1 nor 1/4")
+    input_ratio = ratio_error_pct(number(values, "out_full"), number(values, "pin_full"))
+    reference_ratio = ratio_error_pct(number(values, "reference_out"), share * number(values, "reference_pin"))
+    high = overshoot_pct(*(number(values, f"{name}_high") for name in ("start", "peak", "final")))
+    low = overshoot_pct(*(number(values, f"{name}_low") for name in ("start", "peak", "final")))
+    return {
+        "in_ratio_error_pct": input_ratio,
+        "in_error_10_pct": ratio_error_pct(number(values, "out_tenth"), number(values, "pin_tenth")),
+        "ref_ratio_error_pct": reference_ratio,
+        # the converter reads the input against the reference, so its gain is the ratio of the two ratios
+        "gain_error_pct": 100 * ((1 + input_ratio / 100) / (1 + reference_ratio / 100) - 1),
+        "overshoot_high_pct": high,
+        "overshoot_low_pct": low,
+        "overshoot_pct": max(high, low),
+    }
+
+
+def main(arguments):
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        with open(os.path.join(folder, "run.log"), errors="replace") as log:
+            figures = evaluate(read_measures(log.read()))
+    except (OSError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
