@@ -10,7 +10,7 @@ TEMP ?= 27
 MODE ?= 1
 SEQUENCE := build/sequence-$(PROCESS)-$(VDD)-$(TEMP)-$(MODE)
 
-.PHONY: cosim lint synth sequence test clean backtoback
+.PHONY: cosim lint synth sequence test clean backtoback layout picture doubling-slow
 
 cosim: $(COSIM)
 
@@ -55,5 +55,53 @@ CORNER ?= tt
 backtoback: $(COSIM)
 	signoff sim signoff/tonsi.toml backtoback --corner $(CORNER)
 
+# the drawn core, from the kit's device generators and the core's netlist
+layout: build/gds/tonsi_core.gds
+
+build/gds/tonsi_core.gds: layout/tonsi_core.tcl cells/tonsi_core.spice
+	rm -f $@
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tonsi_core.tcl \
+	  < /dev/null > build/gds/tonsi_core.log 2>&1 || { grep -v '^Diagnostic' build/gds/tonsi_core.log | tail -n 20; exit 1; }
+	@test -f $@ || { echo "magic wrote no $@"; exit 1; }
+
+# the picture of the core in doc/
+picture: build/gds/tonsi_core.gds
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd gds=build/gds/tonsi_core.gds -rd png=doc/tonsi_core_layout.png -r layout/picture.py
+
 clean:
 	rm -rf build
+
+# each cascode's Vds - Vdsat and S in every phase, on the schematic, for example make headroom CORNER=ss_cold CODE=255
+CODE ?= 128
+HEADROOM := build/headroom-$(CORNER)-$(MODE)-$(CODE)
+HEADROOM_KIT_tt := tt 1.8 27
+HEADROOM_KIT_ss_cold := ss 1.7 -40
+HEADROOM_KIT_ff_hot := ff 1.9 85
+HEADROOM_KIT := $(HEADROOM_KIT_$(CORNER))
+HEADROOM_CELLS := bias mirrors core steering comparator drivers
+
+.PHONY: headroom
+headroom: $(COSIM)
+	@test -n "$(HEADROOM_KIT)" || { echo "no corner $(CORNER); tt, ss_cold or ff_hot"; exit 1; }
+	rm -rf $(HEADROOM)
+	mkdir -p $(HEADROOM)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(HEADROOM)/.spiceinit
+	sed 's|$$ROOT|$(ROOT)|g' benches/controller.inc > $(HEADROOM)/controller.inc
+	sed 's|\.\./cells/|$(ROOT)/cells/|' benches/macro.inc > $(HEADROOM)/macro.inc
+	cp benches/stimulus.inc $(HEADROOM)/stimulus.inc
+	{ head -n 1 benches/headroom.sp; \
+	  echo '* $(CORNER): process, supply and temperature'; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(word 1,$(HEADROOM_KIT))'; \
+	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
+	  $(foreach cell,$(HEADROOM_CELLS),echo '.include $(ROOT)/cells/tonsi_$(cell).spice';) \
+	  echo '.temp $(word 3,$(HEADROOM_KIT))'; \
+	  echo '.param vdd=$(word 2,$(HEADROOM_KIT))'; \
+	  tail -n +2 benches/headroom.sp | sed -e 's|^\.param mode=1$$|.param mode=$(MODE)|' -e 's|^\.param code=128$$|.param code=$(CODE)|'; \
+	} > $(HEADROOM)/run.sp
+	cd $(HEADROOM) && ngspice -b run.sp > run.log 2>&1 || { tail -n 40 run.log; exit 1; }
+	python3 benches/headroom.py $(HEADROOM)
+
+# slow-mode doubling error, 0 to 10 uA, outside CI because each run takes about 16 CPU minutes
+doubling-slow:
+	signoff sim signoff/tonsi.toml doubling --corner $(CORNER) --at mode=0 --out build/signoff/doubling-slow-$(CORNER)

@@ -2,39 +2,14 @@
 """Code and code error of one conversion, from the measures in a deck's log."""
 
 import math
-import os
-import re
 import sys
+
+from measures import MeasureError, number, run_log
 
 BITS = 8
 # a conversion is judged only on an input near the middle of its code
 CENTRE_LOW = 0.4
 CENTRE_HIGH = 0.6
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_measures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match:
-            values[match[1].lower()] = match[2]
-    return values
-
-
-def number(values, name):
-    if name not in values:
-        raise MeasureError(f"no measure {name} in the log")
-    if not re.fullmatch(NUMBER, values[name]):
-        raise MeasureError(f"measure {name} is not a number: {values[name]!r}")
-    value = float(values[name])
-    if not math.isfinite(value):
-        raise MeasureError(f"measure {name} is not finite")
-    return value
 
 
 def output_code(values, supply, prefix=""):
@@ -83,13 +58,8 @@ def main(arguments):
     # each --prefix names one conversion of a deck that runs several
     prefixes = [arguments[index + 1] for index, word in enumerate(arguments[:-1]) if word == "--prefix"]
     rest = [word for index, word in enumerate(arguments[1:], 1) if word != "--prefix" and arguments[index - 1] != "--prefix"]
-    folder = rest[0] if rest else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is unset", file=sys.stderr)
-        return 2
     try:
-        with open(os.path.join(folder, "run.log"), errors="replace") as log:
-            values = read_measures(log.read())
+        values = run_log(rest[0] if rest else None)
         figures = {}
         for prefix in prefixes or [""]:
             figures |= evaluate(values, prefix)

@@ -7,8 +7,4 @@ Mid-scale conversion of the whole converter
 
 .include converter.inc
 
-* POWER
-.save vdd#branch
-.meas tran supply_current avg i(vdd) from={tstart} to={tstart + 36 * tclk}
-.meas tran power_mw param='-supply_current * vdd * 1000'
 .end

@@ -1,36 +1,9 @@
 #!/usr/bin/env python3
 """Mirror ratios, gain error and regulation-loop overshoot, from the mirrors bench's log."""
 
-import math
-import os
-import re
 import sys
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_measures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if match:
-            values[match[1].lower()] = match[2]
-    return values
-
-
-def number(values, name):
-    if name not in values:
-        raise MeasureError(f"no measure {name} in the log")
-    if not re.fullmatch(NUMBER, values[name]):
-        raise MeasureError(f"measure {name} is not a number: {values[name]!r}")
-    value = float(values[name])
-    if not math.isfinite(value):
-        raise MeasureError(f"measure {name} is not finite")
-    return value
+from measures import MeasureError, number, run_log
 
 
 def ratio_error_pct(output, reference):
@@ -69,13 +42,8 @@ def evaluate(values):
 
 
 def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder given and SIGNOFF_DIR is unset", file=sys.stderr)
-        return 2
     try:
-        with open(os.path.join(folder, "run.log"), errors="replace") as log:
-            figures = evaluate(read_measures(log.read()))
+        figures = evaluate(run_log(arguments[1] if len(arguments) > 1 else None))
     except (OSError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -6,13 +6,13 @@ xmodeinv mode vss vss vdd vdd mode_b sky130_fd_sc_hd__inv_1
 
 * REFERENCE STACK
 * four units of 10 uA, the same devices as the reference mirror's outputs
-xrefa1 refa vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefa1 refa vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96 ; 10.9 um rather than 12 keeps each sub-unit at 1.25 uA
 xrefa2 iref vrefc refa vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrefb1 refb vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefb1 refb vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96
 xrefb2 iref vrefc refb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrefc1 refc vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefc1 refc vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96
 xrefc2 iref vrefc refc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrefd1 refd vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefd1 refd vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96
 xrefd2 iref vrefc refd vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * the diode connection opens in power-down, so a current left on the pin lifts it instead of flowing
 xdiode_n iref pd_b vrefn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,12 +1,12 @@
-.subckt tonsi_comparator s cmp ipk1 ipk2 ink1 ink2 sc sc_b st st_b vdd vss
+.subckt tonsi_comparator s cmp ipk1 ipk2 ink1 ink2 sc sc_b st st_b gpf gpf_b gps gps_b vdd vss
 
 * GATE BIAS
-* ipk1 runs down two diodes, so the input settles at the drop of bias_a_z, near the middle of the window at every corner
-xbias_a_n ipk1 ipk1 bias_x vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* ipk1 runs down two diodes, so the input settles at the drop of bias_a_z; each replica is two thirds of its follower
+xbias_a_n ipk1 ipk1 bias_x vss sky130_fd_pr__nfet_01v8_lvt w=13.4 l=0.5 nf=2 ad=1.943 as=1.943 pd=14.18 ps=14.18
 xbias_a_z bias_x bias_x vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbias_b_dp bias_b_d bias_b_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xbias_b_n bias_b_d ipk1 bias_y vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xbias_b_p vgp vgp bias_y bias_y sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 nf=12 ad=24.36 as=24.36 pd=175 ps=175
+xbias_b_n bias_b_d ipk1 bias_y vss sky130_fd_pr__nfet_01v8_lvt w=13.4 l=0.5 nf=2 ad=1.943 as=1.943 pd=14.18 ps=14.18
+xbias_b_p vgp vgp bias_y bias_y sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=6.09 as=6.09 pd=45.74 ps=45.74
 xbias_b_sink vgp ipk2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; weak inversion, since vgp falls to 0.2 V at ss, -40 C
 xipk2_end ipk2 ipk2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * gate capacitors hold both gate lines against the input's jump when the switch closes
@@ -16,53 +16,70 @@ c_vgn ipk1 vss 20f ; wire estimate
 c_vgp vgp vss 20f ; wire estimate
 
 * SPARE LINES
-* the comparator needs only two lines; the other two end in diodes
-xink1_end ink1 ink1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xink2_end ink2 ink2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ink1 and ink2 are left open, so their sinks in the bias tree draw nothing
 
 * INPUT STAGE
-* the pair is sized for +-50 uA within the window; mp sits in its own n-well on the input node, to keep its threshold low
-xdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
-xmn dp ipk1 x vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
-xmp dn vgp x x sky130_fd_pr__pfet_01v8_lvt w=336 l=0.35 nf=48 ad=97.44 as=97.44 pd=699.8 ps=699.8
-xdn dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-c_x x vss 80f ; n-well of mp and wire, estimate
-
-* REPLICA STAGE
-* a copy of the input stage with its input open gives the latch its zero-current reference
-xdp_r dp_r dp_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
-xmn_r dp_r ipk1 x_r vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
-xmp_r dn_r vgp x_r x_r sky130_fd_pr__pfet_01v8_lvt w=336 l=0.35 nf=48 ad=97.44 as=97.44 pd=699.8 ps=699.8
-xdn_r dn_r dn_r vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-c_x_r x_r vss 80f ; n-well of mp_r and wire, estimate
+* class AB, 7.5 uA quiescent, which sets how fast s settles after the comparator joins it
+xdp dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.4 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 ; small, so its copy adds little capacitance to o
+xmn dp ipk1 x vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xmp dn vgp x x sky130_fd_pr__pfet_01v8_lvt w=42 l=0.35 nf=6 ad=12.18 as=12.18 pd=87.5 ps=87.5
+xdn dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.4 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+c_x x vss 20f ; n-well of mp and wire, estimate
 
 * INPUT SWITCH
-xsc_n s sc x vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-xsc_p s sc_b x vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xsc_n s sc x vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xsc_p s sc_b x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* CURRENT COMPARISON
+* CURRENT DIFFERENCE
+* both followers reach o at twice their current, so current into s pulls o down twice as hard
+xpc o dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.4 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
+xnc o dn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.4 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xj o bias_b_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.25 uA, with pc's lead over nc the memory sinks about 3 uA
 c_o o vss 5f ; wire estimate
-c_o_r o_r vss 5f ; wire estimate
-xpc o dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc o dn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpc_r o_r dp_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc_r o_r dn_r vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* OFFSET MEMORY
+* o is diode-connected through P's gate switches while the input is off s, and opens at the falling edge of phase 4,
+* so the memory holds the stage's own offset through phase 1; its error is the switch's charge over the time constant
+xmemory o g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmemory_cap vss g vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_fast o gpf g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xdummy_fast g gpf_b g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_slow o gps g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xdummy_slow g gps_b g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REFERENCE LEVEL
+* o's level at zero input, held on its own capacitor so that the latch's kick stays off the memory gate
+xlevel_cap vss r vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; large, so the latch pair's coupling and the switch's charge move r little
+xlevel_fast o gpf r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xlevel_dummy_fast r gpf_b r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlevel_slow o gps r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xlevel_dummy_slow r gps_b r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* LATCH INPUTS
+* both sides are sampled at the strobe, so the latch's kick reaches neither o nor r and falls alike on both
+xsample_o_n o st_b latch_o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, since o sits near 0.9 V at 1.7 V and -40 C
+xsample_o_p o st latch_o vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_r_n r st_b latch_r vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_r_p r st latch_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LATCH
-* st low shorts the latch nodes and leaves the latch unpowered; st high lets the current difference tip it
-xeq_n o st_b o_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xeq_p o st o_r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhead lat_p st_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfoot lat_n st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlat_p1 o o_r lat_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlat_n1 o o_r lat_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlat_p2 o_r o lat_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlat_n2 o_r o lat_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a steady tail, a copy of ipk2, so no tail edge kicks the inputs; st low holds both sides high
+xtail tail ipk2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xin_o side_o latch_o tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xin_r side_r latch_r tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xlat_n1 out_o out_r side_o vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat_n2 out_r out_o side_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat_p1 out_o out_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlat_p2 out_r out_o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset_o out_o st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_r out_r st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_side_o side_o st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_side_r side_r st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT
-* both latch nodes see the same two gates, so the load on cmp does not reach the latch
-xgate o_r st vss vss vdd vdd gate_out sky130_fd_sc_hd__and2_1
-xgate_dummy o st vss vss vdd vdd gate_dummy sky130_fd_sc_hd__and2_1
+* cmp rises only once out_r has fallen, that is when o lay below r (current into s); both sides see the same two gates
+xgate out_r st_b vss vss vdd vdd gate_out sky130_fd_sc_hd__nor2_1
+xgate_dummy out_o st_b vss vss vdd vdd gate_dummy sky130_fd_sc_hd__nor2_1
 xbuffer gate_out vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 xbuffer_dummy gate_dummy vss vss vdd vdd buffer_dummy sky130_fd_sc_hd__buf_1
 .ends

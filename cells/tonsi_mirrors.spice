@@ -3,6 +3,8 @@
 * INPUT MIRROR
 * each side holds its lower drain one source-gate drop of its amplifier below vdd, so both lower devices see the same drain
 * voltage and the ratio holds even where they leave saturation at 85 C
+* the pin's gates are as large as the wake allows: 30/2.5 already leaves the output 1.1 LSB short when code 3
+* is sampled 1 us after release at ss, -40 C, and the pin's 0.7 V at 40 uA rules out a narrower or pfet_01v8 pair
 xin_1 in_e iin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 ; wide enough to keep the pin above 0.7 V at 40 uA, ss, 1.7 V
 xin_2 iin in_g in_e vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6
 xin_a in_g in_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; weak inversion, so the held drop stays below the pin's at low current
@@ -27,18 +29,19 @@ xsid_p in_out sid_b in_dump vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 xin_dump in_dump in_dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; sits near the level of s, so the cascode stays saturated while dumped
 
 * REFERENCE MIRROR
+* each unit matches one of the four in the bias stack
 * units b to d are switched off in slow mode by grounding their cascode gates; they draw nothing there rather than being dumped
 xmodeinv mode vss vss vdd vdd mode_b sky130_fd_sc_hd__inv_1
 xfast_n vrefc mode vrefc_fast vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast_p vrefc mode_b vrefc_fast vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast_off vrefc_fast mode_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefa1 refa vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefa1 refa vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96 ; 131 um2 for matching; 10.9 um rather than 12 keeps vrefn where the 4/4 units held it
 xrefa2 ref_out vrefc refa vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrefb1 refb vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefb1 refb vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96
 xrefb2 ref_out vrefc_fast refb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrefc1 refc vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefc1 refc vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96
 xrefc2 ref_out vrefc_fast refc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrefd1 refd vrefn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefd1 refd vrefn vss vss sky130_fd_pr__nfet_01v8 w=10.9 l=12 nf=2 ad=3.161 as=3.161 pd=22.96 ps=22.96
 xrefd2 ref_out vrefc_fast refd vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 c_vrefn vrefn vss 20f ; wire estimate
 c_vrefc vrefc vss 20f ; wire estimate

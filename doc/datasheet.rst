@@ -106,6 +106,11 @@ Use
 Results
 -------
 
+The figures in this section and the next come from the first cut. Since then the core's
+memories, switches and compensation, the comparator and the reference mirror have changed and
+the core has been drawn; the README gives the present figures with their runs, and this sheet
+is rewritten with the model.
+
 Figures from ``signoff run signoff/tonsi.toml`` on a clean clone (``.ci/run``, 8 cores), all on
 the schematic: every block as transistors with junction areas and estimated wire loads, the
 controller in the loop through d_cosim. No layout has been extracted yet. Each row is the

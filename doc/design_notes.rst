@@ -211,3 +211,135 @@ the pfet_01v8_lvt dummy (16.4 mV sigma, 31 to 41 nA) and switch half (11.6 mV, 1
 charge mismatch of Cox sqrt(W L) A sigma(Vt) reaches P's gate, where it costs gm/Cg, about
 0.5 nA per aC. The memories and cascodes hardly count, because each cell holds what it sampled.
 The NMOS cells' switches on nfet_01v8 at minimum length cost about 5 nA each.
+
+Attempts on P's switch
+----------------------
+
+Each attempt below was a scratch run of the ``doubling`` deck, fast mode, schematic, and none
+was kept. A P memory of 120/2 um raised the error at tt from 35 to 62 nA and left ff_hot at
+81 nA. Standard-threshold pfet_01v8 halves, which would halve the Vt spread per unit area, gave
+198 nA at tt, because P's gate sits near 1.2 V and leaves them little gate drive at the end of
+sampling. Narrower pfet_01v8_lvt halves starved the sampling loop and left errors of microamps.
+Narrower switches in A and B (0.84 and 1.26 um) left 6.2 and 0.48 uA at ss_cold. The spread is
+therefore still open.
+
+A false operating point at the input pin
+----------------------------------------
+
+With the input pin driven by a current source through 10 MOhm, the first operating point of a
+converter deck sometimes settled with the pin far below ground and the input mirror off, and
+the transient then started from it. The decks now give ``.nodeset v(iin)`` at half the supply,
+which holds the Newton iteration on the mirror's branch.
+
+Two threads made the converter decks slower
+-------------------------------------------
+
+The converter decks ran with ngspice's default of two threads and saved every node, about
+600 MB a process. On a machine that runs several decks at once the second thread only adds CPU
+time. Every deck now sets ``num_threads=1`` and saves only the vectors it measures, and a fast
+conversion takes about 127 CPU seconds against 191 before (both changes together, scratch runs
+of the ``convert`` deck at tt).
+
+An extra operating point in batch mode
+--------------------------------------
+
+A deck with a ``.control`` block in batch mode ran one more operating point after the block and
+printed every device's parameters into the log. Each converter deck now ends its block with
+``quit``.
+
+dlygate4sd3 at ss and -40 C
+---------------------------
+
+The kit's ``sky130_fd_sc_hd__dlygate4sd3`` failed the kit's model check at ss, 1.7 V and -40 C,
+which voids the run. The steering drivers delay with ``sky130_fd_sc_hd__clkdlybuf4s50`` cells,
+which pass at every corner.
+
+Code inputs off their centres
+-----------------------------
+
+Setting each code's source from the released operating point left the pin current 0.1 to 0.2
+LSB off the centre in 4 of 30 runs of the first whole run (slow code 1 at tt read 0.365 of its
+LSB, wake code 3 at ss_cold 0.276), and those runs were rejected by the centre check. The pin is
+still settling after release, since a 60 nA input charges the mirror's gate slowly, and in the
+wake bench the source's 1 pF also discharges from vdd into the pin. A single corrective trial
+overshot in the wake bench (0.35 uA delivered, then 0.62 against 0.55 uA), because the pin's
+settling depends on the current itself. Each converter deck now runs trials to the end of the
+input window, stops there, and resumes the trial that lands within 0.42 to 0.58 of its LSB,
+after at most four secant steps, so a placed conversion costs no more than one run.
+
+Coupling in the first drawn core
+--------------------------------
+
+The first extraction of the drawn core (``signoff run signoff/tonsi_core.toml``, capacitance
+only) put 117 aF between A's gate and its input and 275 aF on P's, and gave a doubling error of
+362 to 491 nA against 35 to 81 nA on the schematic. Cutting single wires out of the extracted
+layout one at a time (Magic extractions of the built GDS) located four causes, each now fixed
+in the layout script:
+
+- The drive stubs of the switches ran 2 to 5 um beside the memories' gate wiring with nothing
+  between them on metal2, and Magic gave about 4 aF/um of fringe into the gate along them.
+  Every tap row beside a memory now carries a metal2 strip tied to its tap, and P's memory
+  gets tap rows too.
+- P's input track ran 3.4 um beside P's memory for 17 um (63 aF). A grounded metal3 strip now
+  runs between the devices and the input track in every column.
+- A dummy's gate-net bar wrapped over its drive contact, and a switch took its drive from the
+  gate net's end. Dummies now carry contacts only at the bar's end, facing away from the drive
+  contact, and each switch long enough for one row of gate contacts takes its drive from the
+  input's end.
+- A two-finger switch round a shared input strip coupled the input into the gate about twice as
+  much as one finger of the same width (A: 122 against 54 aF), so every gate switch is now one
+  finger.
+
+The couplings then fell to 46 aF (A) and 87 aF (P) from the inputs, and the drive lines of each
+switch and its dummy to 22 to 63 aF each.
+
+Regulation loops rang up to 25 %
+--------------------------------
+
+Nothing held down the pole at the regulation amplifiers' outputs, and the regulated drains rang
+by up to 24.9 % after a step (``regulation``, ff_hot, fast, schematic). About 50 fF of MOS
+capacitance on each amplifier output (``compensation`` devices, 4/1.5 um lvt) brought every loop
+below 3 % at every corner and in both modes.
+
+A and P settled too slowly at the corners
+-----------------------------------------
+
+A was 11.6 nA short after a full-scale to bottom step at ff_hot: its time constant of 3.5 to
+4.4 ns (the load of s and the source's 1 pF over gm) left 0.9 mV on its gate at the end of the
+window. A and B memories are now 48/3 um, the same area at W/L 16, for more gm. P was 17.8 nA
+short at ss_cold because its sampling loop rang through the 1/0.5 um n half of its fast switch;
+a 1.4/0.35 um n half damps it. At ss_cold and 120 uA P's held current also dropped by 64 nA when
+read, because its amplifier's load left saturation; a 30/1 um amplifier balances P's Vsd between
+ss_cold (0.69 V) and ff_hot (0.32 V). ``settling`` now leaves at most 2.4 nA (scratch runs of the
+core, schematic).
+
+The offset-storing comparator
+-----------------------------
+
+The first comparator's threshold spread by several uA under mismatch, so it now stores its own
+zero in a small NMOS current memory on P's gate lines and compares the live node with a held
+level at the strobe. Its first version read -225 nA at tt, fast mode (scratch runs of the
+comparator bench, schematic): S steps from P's phase-4 level to the comparator's level, about
+50 fC passed through the followers and drove the stored node to a rail, and the 5.5 ns recovery
+was not over at the strobe. Smaller followers and mirrors (ratio 2, L 0.4) bring that node's
+time constant to about 2 ns. A clocked latch on the two nodes kicked them and took about 35 ns
+to decide, so the latch now samples them at the strobe with a steady tail. The standard-threshold
+sampling gates of the latch barely conducted at ss_cold and left its inputs 60 mV apart; they are
+lvt devices now. The remaining spread (-90.9 to +73.2 nA fast at 3 sigma) is mostly the latch
+pair's mismatch over about 150 kOhm at the stored node.
+
+The comparator bench took six CPU minutes a run, with fourteen halvings at a 0.1 ns print step,
+and its two mismatch rows take sixty runs. Nine halvings at 0.2 ns (0.8 ns slow) take about two
+minutes; the tt threshold moved from -15.3 to -5.4 nA, within the wider bracket of about 10 nA.
+
+Mirror sizes against the wake
+-----------------------------
+
+Reference units of 8/8 um in place of 4/4 um halved the reference mirror's spread but dropped
+every bias line by 10.6 %, because the longer units no longer tracked the threshold of the
+1.1/8 um sub-units in the bias tree (vrefn fell 16 mV). Units of 10.9/12 um, W/L just below 1
+at the longer length, keep the lines within 0.3 % and give 0.329 % (3 sigma, fast). The input
+mirror could not grow: at ss_cold a 0.5 uA input into 48/4 um devices left the mirror's output at
+a quarter of the pin current by the end of the 1 us wake, and 30/2.5 um left it 1.1 LSB short.
+A pfet_01v8 input pair put the pin at 0.28 V at ss_cold and 40 uA. (Scratch runs of the mirrors
+and wake benches, schematic.)

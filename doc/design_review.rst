@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before any circuit existed, by readers who had only the
-specification and the plan. Each row below is a failing case that they worked through,
+specification and the plan, and once more after the first cut had been simulated. Each row below is a failing case that they worked through,
 what we changed, and the run or test that now covers it. Rows marked "not built yet"
 stand in ``signoff/pending`` until the part exists.
 
@@ -137,3 +137,89 @@ Second review
        ignored in periods 1 to 7.
      - The controller's RTL. The controller bench that holds START high and pulses it in every
        period is not built yet.
+
+Review after the first cut
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The first comparator's threshold was its output mirrors' mismatch times a quiescent
+       current of tens of uA, several uA under fixed-seed mismatch against half an LSB (78 nA
+       fast). The same comparator makes every decision, so missing codes would sit round every
+       major transition.
+     - blocking
+     - The comparator stores its own zero in a small NMOS current memory while it is off S, on
+       P's gate lines, and a latch compares the live node with the stored level at the strobe.
+       At 3 sigma about the mean it spans -90.9 to +73.2 nA fast and -21.1 to +27.1 nA slow
+       (30 samples at tt, schematic), still outside 75 and 20 nA.
+     - ``comparator_mismatch_fast`` and ``comparator_mismatch_slow`` on the signed threshold;
+       ``comparator_threshold_fast`` and ``comparator_threshold_slow`` at every corner. Both
+       mismatch rows are listed with their attempts.
+   * - S2
+     - A high-impedance comparator input that lets S float: S starts phase 1 at P's sampling
+       level, and 0.2 pF times that step is about 100 fC against 2 fC a half LSB.
+     - blocking
+     - Not used. The comparator's input holds S from the start of phase 1, and the bench feeds S
+       from a copy of cell P that samples a held sink in phase 4, with the reference joining
+       through the macro's own steering driver and mirrors.
+     - The comparator bench and its rows.
+   * - S3
+     - The input and reference mirrors set the gain, 1.2 % and 0.46 % sigma in the first cut,
+       so 3.3 LSB sigma at code 254.
+     - serious
+     - The reference units are now 10.9/12 um (0.329 % 3 sigma fast). The input mirror stays at
+       24/2 um, because larger gates do not charge within the 1 us wake at code 3 (three
+       attempts, listed). The gain error's mean and spread are printed for the datasheet.
+     - ``input_mirror_mismatch``, ``reference_mirror_mismatch``, ``gain_error_spread`` and
+       ``gain_error_mean``; ``codes_mismatch_fast`` and ``codes_mismatch_slow`` at code 254.
+   * - S4
+     - Coupling from S into the memory gates costs gm/Cg times the charge, in every cell in
+       the same direction.
+     - serious
+     - The drawn core was extracted and its couplings were cut down by shields and by turning
+       each switch's contacts away from the gate net: from 117 and 275 aF to 46 and 87 aF
+       from the inputs, and the extracted doubling error from 362 to 491 nA to 68.5 to
+       108.6 nA. The schematic meets 80 nA at every corner (15.5 to 60.0 nA).
+     - ``doubling_extracted`` and ``coupling`` in ``signoff/tonsi_core.toml``; the miss at
+       ss_cold is listed.
+   * - S5
+     - Code inputs drifted off their centres through the 10 MOhm shunt, and the ideal code used
+       the nominal reference.
+     - serious
+     - Ideal codes come from the current at IREF. Each converter deck runs trials to the end of
+       its input window and keeps the one that lands within 0.42 to 0.58 of its LSB, and the
+       post fails any run outside 0.4 to 0.6.
+     - ``codes``, ``wake`` and ``convert`` print the input's place in its LSB; the post's
+       unit tests.
+   * - S6
+     - Non-overlap pairs as first planned failed on the controller itself, since A's sampling
+       gate and B's idle gate open at the same edge.
+     - serious
+     - Pairs follow shared signal nodes. The strobe holds under that rule: it rises at the
+       falling edge of phase 1, where only the idle gates of A and B open, off S, and falls at
+       the falling edge of phase 2, while the comparator's input switch is open (the RTL read
+       against the rule).
+     - ``controller_nonoverlap`` on the RTL, not built yet.
+   * - S7
+     - At ss_cold in phase 1 S rose to 0.815 V while P held 101 uA, and P's cascode sat 0.13 V
+       out of saturation.
+     - serious
+     - Not fixed. With the offset-storing comparator S reaches 0.975 V at ss_cold with a net
+       +48 uA, and the headroom record shows P's memory cascode 0.343 V out of saturation at a
+       full-scale input at ss_cold. A regulated comparator input is needed.
+     - ``make headroom CORNER=ss_cold CODE=255``; the comparator bench prints S in phase 1.
+       Listed as pending.
+   * - S8
+     - Benches share no results, so the rtl bench cannot read the flow's SDF, and the
+       power-down figure leaves the controller out.
+     - serious
+     - Planned with the controller's bench, flow and synthesised netlist.
+     - Not built yet.

@@ -6,6 +6,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import conversion  # noqa: E402
+import measures as reader  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "conversion")
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "conversion.py")
@@ -33,7 +34,7 @@ def run_script(values, *arguments):
 class KnownAnswers(unittest.TestCase):
     def test_log_of_code_200(self):
         with open(os.path.join(CASES, "code_200_fast.log")) as log:
-            figures = conversion.evaluate(conversion.read_measures(log.read()))
+            figures = conversion.evaluate(reader.read_measures(log.read()))
         self.assertEqual(figures["code"], 200)
         self.assertEqual(figures["ideal_code"], 200)
         self.assertEqual(figures["code_error_lsb"], 0)

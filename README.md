@@ -35,42 +35,46 @@ sampled, so the doubling does not depend on cell matching.
 
 ## Results
 
-Figures from `signoff run signoff/tonsi.toml` on a clean clone (`.ci/run`, 8 cores), all on
-the schematic: every block as transistors with junction areas and estimated wire loads, the
-controller in the loop through d_cosim. No layout has been extracted yet. Each row is the
-worst over tt, ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C) unless it names one
-corner.
+Each figure names its run and its netlist. "Schematic" means every block as transistors with
+junction areas and estimated wire loads and the controller in the loop through d_cosim;
+"extracted" means the drawn core from `make layout`, extracted with capacitance only by
+`signoff/tonsi_core.toml`. The whole converter (`signoff/tonsi.toml`) still simulates the
+core's schematic, because the extracted core misses its doubling row at ss_cold. Corners are tt,
+ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C).
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Figure | Run, netlist | Status |
 |---|---|---|---|---|
-| Mid-scale conversion, fast mode | 1 LSB | 0 LSB | every corner | met |
-| Eight code centres, fast mode | 1 LSB | 1 LSB | tt, code 1 | met |
-| Eight code centres, slow mode | 1.5 LSB | 2 LSB | ff_hot, code 191 | missed |
-| First conversion 1 us after power-down release, codes 128 and 254 | 1 LSB | 1 LSB | ss_cold, code 254 | met |
-| The same at codes 3 and 8 (own row) | 1 LSB | 1 LSB | tt, ss_cold, ff_hot, code 3 | met |
-| Supply power, mid-scale, fast mode | 1.0 mW | 0.703 mW | tt | met |
-| Supply power, mid-scale, slow mode (stretch) | 0.25 mW | 0.184 mW | tt | met |
-| Supply current in power-down | 2 uA | 0.383 uA | ff_hot | met |
-| Doubling error, 0 to 40 uA, fast mode | 80 nA | 93.1 nA | ff_hot | missed |
-| Doubling error, stretch | 40 nA | 93.1 nA | ff_hot | missed |
-| Doubling error under mismatch, 3 sigma of 30 samples | 120 nA | 224.9 nA | tt | missed |
-| Overshoot of A and B, small step | 10 % | 2.0 % | ss_cold, fast | met |
-| Overshoot of P, small step | 10 % | 7.7 % | ss_cold, fast | met |
-| Code 254 under mismatch, 5 samples, fast (own row) | 1 LSB | 8 LSB | tt, sample 3 | missed |
-| Code 254 under mismatch, 5 samples, slow (own row) | 1.5 LSB | 10 LSB | tt, sample 3 | missed |
-| Comparator threshold, fast (record) | 75 nA | 23.6 nA | ff_hot | met |
-| Comparator threshold, slow (record) | 20 nA | 3.3 nA | tt | met |
-| Doubling error, slow mode (record) | 22 nA | 53.3 nA | ff_hot | missed |
+| Mid-scale conversion, fast mode | 1 LSB | 0 LSB at every corner | `signoff sim ... convert`, schematic | met |
+| Code 254, fast mode | 1 LSB | 0 LSB at ss_cold | `signoff sim ... codes`, schematic | met |
+| Code 191, slow mode | 1.5 LSB | 2 LSB at ff_hot | `signoff sim ... codes`, schematic | missed |
+| First conversion after wake, code 8 | 1 LSB | 0 LSB at ss_cold | `signoff sim ... wake`, schematic | met |
+| Supply power, mid-scale, fast mode | 1.0 mW | 0.640 mW at tt (0.552 to 0.735 mW over corners) | `signoff sim ... convert`, schematic | met |
+| Doubling error, 0 to 40 uA, fast mode | 80 nA | 15.5, 24.4 and 60.0 nA at tt, ss_cold and ff_hot | `signoff sim ... doubling`, schematic | met |
+| The same on the drawn core | 80 nA | 68.5, 108.6 and 74.5 nA | `signoff sim signoff/tonsi_core.toml doubling`, extracted | missed at ss_cold |
+| Coupling into the memory gates | 30 nA | 104 nA at tt | `signoff sim signoff/tonsi_core.toml coupling`, extracted | missed |
+| Regulation ring, worst loop | 10 % | 2.6 % at ff_hot, fast | `signoff sim ... regulation`, schematic | met |
+| Overshoot of A and B, and of P | 10 % | 0.8 % and 4.2 % at ss_cold, fast | `signoff sim ... settling`, schematic | met |
+| Comparator threshold | 75 / 20 nA | 5.4 nA at tt and 29.7 nA at ss_cold fast, 3.0 nA at tt slow | `signoff sim ... comparator`, schematic | met |
+| Comparator threshold under mismatch, 3 sigma about the mean | 75 / 20 nA | -90.9 to +73.2 nA fast, -21.1 to +27.1 nA slow | `signoff sim ... comparator --samples 30`, schematic | missed |
+| Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.90 % fast, 5.56 % slow | `signoff sim ... mirrors --samples 30`, schematic | missed |
+| Reference mirror ratio under mismatch, 3 sigma | 0.083 % | 0.329 % fast, 0.620 % slow | `signoff sim ... mirrors --samples 30`, schematic | missed |
+| Doubling error under mismatch, 3 sigma of 30 samples | 120 nA | 213 nA at tt | last whole `signoff run` before the core's present sizes, schematic | missed |
 
-The model, the controller's own bench and reset test, the OpenROAD flow and the drawn core
-are not built yet; their rows stand in `signoff/pending` with every miss above. The whole
-signoff run took 1989 s of wall time on 8 cores inside a 35-minute `.ci/run`, which ended
-SIGNOFF OPEN with every miss on the pending list. It has not been timed on 2 cores.
+These are single `signoff sim` runs on the committed netlists at the named corners; the whole
+`signoff run` of both configurations, which `.ci/run` makes on a clean clone, judges every row
+at every corner and prints the pending list. The sampled noise is an estimate from `.noise`
+(gate-voltage noise over the whole band times gm): about 71 nA for A and 128 nA for P at tt,
+fast mode, against the 20 nA stretch row (scratch `.noise` runs of the core before its switches
+became one finger). The model, the controller's own bench and reset test
+and the OpenROAD flow are not built yet; their rows stand in `signoff/pending` with every miss
+above. The last whole `.ci/run` that finished took 3570 s on 8 cores, against an aim of 30
+minutes; it ran before the offset-storing comparator, whose mismatch rows take 60 runs of about
+two CPU minutes each.
 
 ## Getting started
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with
-XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, GNU make, g++ and Python 3, and the
+XSPICE and d_cosim, Magic (`make layout` draws the core), Verilator, Icarus Verilog, Yosys, GNU make, g++ and Python 3, and the
 SKY130 kit (sky130A) under `PDK_ROOT`. `signoff run` judges every row of
 `signoff/tonsi.limits.toml`; its last line is the verdict, and only SIGNOFF PASS is signed
 off. Rows not met yet are listed in `signoff/pending`.
@@ -104,6 +108,7 @@ below 0.3 V at a 1.7 V supply, where no NMOS cell can hold a current.
 | `cells/` | one SPICE subcircuit a block, and the analog top `tonsi_analog` |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice benches, the controller's d_cosim instance, and the measurement script |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement script and the project's test cases |
+| `layout/` | the Magic script that draws the core from the kit's device generators, and the picture script |
+| `signoff/` | the two configurations (the converter and the drawn core), the locked limits and the pending list |
+| `tests/` | unit tests of the measurement scripts, the project's test cases and the planted faults |
 | `doc/` | datasheet, design review and design notes |
