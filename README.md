@@ -51,14 +51,14 @@ ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C).
 | Supply power, mid-scale, fast mode | 1.0 mW | 0.640 mW at tt (0.552 to 0.735 mW over corners) | `signoff sim ... convert`, schematic | met |
 | Doubling error, 0 to 40 uA, fast mode | 80 nA | 15.5, 24.4 and 60.0 nA at tt, ss_cold and ff_hot | `signoff sim ... doubling`, schematic | met |
 | The same on the drawn core | 80 nA | 68.5, 108.6 and 74.5 nA | `signoff sim signoff/tonsi_core.toml doubling`, extracted | missed at ss_cold |
-| Coupling into the memory gates | 30 nA | 104 nA at tt | `signoff sim signoff/tonsi_core.toml coupling`, extracted | missed |
+| Coupling into the memory gates | 30 nA | 91.5 to 127.6 nA, worst at ss_cold | `signoff run signoff/tonsi_core.toml`, extracted | missed |
 | Regulation ring, worst loop | 10 % | 2.6 % at ff_hot, fast | `signoff sim ... regulation`, schematic | met |
 | Overshoot of A and B, and of P | 10 % | 0.8 % and 4.2 % at ss_cold, fast | `signoff sim ... settling`, schematic | met |
 | Comparator threshold | 75 / 20 nA | 5.4 nA at tt and 29.7 nA at ss_cold fast, 3.0 nA at tt slow | `signoff sim ... comparator`, schematic | met |
 | Comparator threshold under mismatch, 3 sigma about the mean | 75 / 20 nA | -90.9 to +73.2 nA fast, -21.1 to +27.1 nA slow | `signoff sim ... comparator --samples 30`, schematic | missed |
 | Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.90 % fast, 5.56 % slow | `signoff sim ... mirrors --samples 30`, schematic | missed |
 | Reference mirror ratio under mismatch, 3 sigma | 0.083 % | 0.329 % fast, 0.620 % slow | `signoff sim ... mirrors --samples 30`, schematic | missed |
-| Doubling error under mismatch, 3 sigma of 30 samples | 120 nA | 213 nA at tt | last whole `signoff run` before the core's present sizes, schematic | missed |
+| Doubling error under mismatch, 3 sigma of 30 samples | 120 nA | 202.4 nA at tt | `signoff run signoff/tonsi.toml`, schematic | missed |
 
 These are single `signoff sim` runs on the committed netlists at the named corners; the whole
 `signoff run` of both configurations, which `.ci/run` makes on a clean clone, judges every row
@@ -67,9 +67,11 @@ at every corner and prints the pending list. The sampled noise is an estimate fr
 fast mode, against the 20 nA stretch row (scratch `.noise` runs of the core before its switches
 became one finger). The model, the controller's own bench and reset test
 and the OpenROAD flow are not built yet; their rows stand in `signoff/pending` with every miss
-above. The last whole `.ci/run` that finished took 3570 s on 8 cores, against an aim of 30
-minutes; it ran before the offset-storing comparator, whose mismatch rows take 60 runs of about
-two CPU minutes each.
+above. The whole `.ci/run` of this state on a clean clone took about 76 minutes on 8 cores (4105 s for
+`signoff/tonsi.toml`, 431 s for `signoff/tonsi_core.toml`), against an aim of 30 minutes, and
+ended SIGNOFF OPEN for both configurations with every miss on the pending list. Most of the time
+goes to the mismatch rows: 30 doubling runs of about four CPU minutes and 60 comparator runs of
+about two.
 
 ## Getting started
 
