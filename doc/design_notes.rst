@@ -325,12 +325,14 @@ was not over at the strobe. Smaller followers and mirrors (ratio 2, L 0.4) bring
 time constant to about 2 ns. A clocked latch on the two nodes kicked them and took about 35 ns
 to decide, so the latch now samples them at the strobe with a steady tail. The standard-threshold
 sampling gates of the latch barely conducted at ss_cold and left its inputs 60 mV apart; they are
-lvt devices now. The remaining spread (-90.9 to +73.2 nA fast at 3 sigma) is mostly the latch
+lvt devices now. The remaining spread (-90.9 to +73.2 nA fast at 3 sigma, ``signoff sim`` of the
+comparator bench with 30 samples at tt) is mostly the latch
 pair's mismatch over about 150 kOhm at the stored node.
 
 The comparator bench took six CPU minutes a run, with fourteen halvings at a 0.1 ns print step,
 and its two mismatch rows take sixty runs. Nine halvings at 0.2 ns (0.8 ns slow) take about two
-minutes; the tt threshold moved from -15.3 to -5.4 nA, within the wider bracket of about 10 nA.
+minutes; the tt threshold moved from -15.3 to -5.4 nA (``signoff sim`` of the comparator bench at
+tt, fast mode, schematic), within the wider bracket of about 10 nA.
 
 Mirror sizes against the wake
 -----------------------------
@@ -341,5 +343,22 @@ every bias line by 10.6 %, because the longer units no longer tracked the thresh
 at the longer length, keep the lines within 0.3 % and give 0.329 % (3 sigma, fast). The input
 mirror could not grow: at ss_cold a 0.5 uA input into 48/4 um devices left the mirror's output at
 a quarter of the pin current by the end of the 1 us wake, and 30/2.5 um left it 1.1 LSB short.
-A pfet_01v8 input pair put the pin at 0.28 V at ss_cold and 40 uA. (Scratch runs of the mirrors
-and wake benches, schematic.)
+A pfet_01v8 input pair put the pin at 0.28 V at ss_cold and 40 uA. (``signoff sim`` of the mirrors
+bench with 30 samples at tt, and scratch runs of the wake bench, schematic.)
+
+Attempt records in a limit row
+------------------------------
+
+The mirror rows first carried their three attempts as text in ``out_of_reach``, and the whole
+``signoff run`` of the converter reported each row as an error, since that key takes the paths
+of record files. The attempts now stand in the pending list and in these notes.
+
+A trimmed dummy that the kit cannot draw
+----------------------------------------
+
+To take back the extra drive-line coupling of A's and B's dummies on the drawn core, the fast
+dummies were trimmed to 0.80 um and the slow ones to 0.39 um (scratch runs of the
+``doubling_extracted`` deck). The slow dummy fell below the kit's 0.42 um minimum width, which
+failed DRC and left ngspice without a model bin. The trim also moves the schematic by the same
+charge, so ff_hot on the schematic would have risen from 60 nA towards the limit. Neither trim
+was kept; the coupling is to be balanced in the layout.

@@ -159,7 +159,8 @@ Review after the first cut
      - The comparator stores its own zero in a small NMOS current memory while it is off S, on
        P's gate lines, and a latch compares the live node with the stored level at the strobe.
        At 3 sigma about the mean it spans -90.9 to +73.2 nA fast and -21.1 to +27.1 nA slow
-       (30 samples at tt, schematic), still outside 75 and 20 nA.
+       (``signoff sim`` of the comparator bench, 30 samples at tt, schematic), still outside 75
+       and 20 nA.
      - ``comparator_mismatch_fast`` and ``comparator_mismatch_slow`` on the signed threshold;
        ``comparator_threshold_fast`` and ``comparator_threshold_slow`` at every corner. Both
        mismatch rows are listed with their attempts.
@@ -175,7 +176,8 @@ Review after the first cut
      - The input and reference mirrors set the gain, 1.2 % and 0.46 % sigma in the first cut,
        so 3.3 LSB sigma at code 254.
      - serious
-     - The reference units are now 10.9/12 um (0.329 % 3 sigma fast). The input mirror stays at
+     - The reference units are now 10.9/12 um (0.329 % 3 sigma fast, ``signoff sim`` of the
+       mirrors bench, 30 samples at tt, schematic). The input mirror stays at
        24/2 um, because larger gates do not charge within the 1 us wake at code 3 (three
        attempts, listed). The gain error's mean and spread are printed for the datasheet.
      - ``input_mirror_mismatch``, ``reference_mirror_mismatch``, ``gain_error_spread`` and
@@ -186,8 +188,10 @@ Review after the first cut
      - serious
      - The drawn core was extracted and its couplings were cut down by shields and by turning
        each switch's contacts away from the gate net: from 117 and 275 aF to 46 and 87 aF
-       from the inputs, and the extracted doubling error from 362 to 491 nA to 68.5 to
-       108.6 nA. The schematic meets 80 nA at every corner (15.5 to 60.0 nA).
+       from the inputs (Magic extractions of the built core), and the extracted doubling error
+       from 362 to 491 nA to 68.5 to 108.6 nA (``signoff run signoff/tonsi_core.toml``). The
+       schematic meets 80 nA at every corner, 15.5 to 60.0 nA (``signoff run
+       signoff/tonsi.toml``).
      - ``doubling_extracted`` and ``coupling`` in ``signoff/tonsi_core.toml``; the miss at
        ss_cold is listed.
    * - S5
@@ -213,8 +217,9 @@ Review after the first cut
        out of saturation.
      - serious
      - Not fixed. With the offset-storing comparator S reaches 0.975 V at ss_cold with a net
-       +48 uA, and the headroom record shows P's memory cascode 0.343 V out of saturation at a
-       full-scale input at ss_cold. A regulated comparator input is needed.
+       +48 uA (comparator bench, scratch run, schematic), and ``make headroom CORNER=ss_cold
+       CODE=255`` shows P's memory cascode 0.343 V out of saturation at a full-scale input. A
+       regulated comparator input is needed.
      - ``make headroom CORNER=ss_cold CODE=255``; the comparator bench prints S in phase 1.
        Listed as pending.
    * - S8
