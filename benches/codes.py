@@ -29,6 +29,10 @@ def main():
         if fault:
             print(f"error: {fault}", file=sys.stderr)
             return 1
+        if model.mismatch_run(header):
+            # the mismatch rows read the transistors alone
+            model.print_cpu(["run"])
+            return 0
         input_current = number(values, "iin_pin")
         reference = number(values, "iref_pin")
 

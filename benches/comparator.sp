@@ -1,6 +1,8 @@
 Comparator threshold and input level, with s delivered as the loop does
 
 .param mode=1
+* lean=1 is the model's run: a 39 nA bracket (10 nA slow) and no run at the ends
+.param lean=0
 .param phase={mode > 0.5 ? 62.5n : 250n}
 .param high={0.45*phase}
 .param edge=200p
@@ -10,7 +12,7 @@ Comparator threshold and input level, with s delivered as the loop does
 .param rise2={rise1+phase}
 .param reference={mode > 0.5 ? 40u : 10u}
 .param full={mode > 0.5 ? 50u : 12.5u}
-.options method=gear
+.options method=gear klu
 .csparam tstop={rise2+2n}
 .csparam tstep={mode > 0.5 ? 0.5n : 2n}
 .csparam trise1={rise1}
@@ -21,6 +23,8 @@ Comparator threshold and input level, with s delivered as the loop does
 .csparam reference={reference}
 .csparam full={full}
 .csparam fast={mode}
+.csparam lean={lean}
+.csparam mismatch={MC_MM_SWITCH}
 
 * SUPPLIES
 * the comparator has its own supply branch, so its current can be read
@@ -127,10 +131,10 @@ ccmp cmp vss 5f ; controller input
 * MEASURES
 * The sink's gate is first set so that P holds about the reference, then a bisection on it finds
 * the decision boundary; the threshold is the net current into s from P, the reference and the sink
-* over the last 3 ns before the strobe. Nine halvings of a 5 uA span (1.25 uA slow) leave the
-* bracket about 10 nA wide fast and 2.4 nA slow. The mismatch rows take 30 runs in each mode, so
-* the step is 0.5 ns fast and 2 ns slow, which moved the tt threshold by under 0.02 nA against
-* 0.2 and 0.8 ns and cut a run from 127 to 85 CPU seconds fast and from 100 to 78 slow.
+* over the last 3 ns before the strobe. Six halvings of a 0.63 uA span (0.16 uA slow), or nine of
+* 5 uA (1.25 uA slow) when the threshold lies outside it, leave the bracket about 10 nA wide fast and
+* 2.4 nA slow. The mismatch rows take 30 runs in each mode, so the step is 0.5 ns fast and 2 ns slow,
+* which moved the tt threshold by under 0.02 nA against 0.2 and 0.8 ns.
 .control
 set num_threads=1
 save v(s) v(cmp) v(p_drain) v(p_in) i(vp_meter) i(vreference_meter) i(vsink_meter) i(vcomparator_meter) i(vcomparator_supply) i(vline_ipk1) i(vline_ipk2)
@@ -167,58 +171,72 @@ while step < 6
 end
 let gate_zero = gate_b
 
-let low = gate_zero - 0.05*full/slope
-let upper = gate_zero + 0.05*full/slope
-let found_low = 0
-let found_upper = 0
-let netlow = 0
-let netupper = 0
-let slow = 0
-let supply = 0
-let lines = 0
-let count = 0
-while count < 9
-  let middle = (low + upper)/2
-  alter vsink_gate dc = $&middle
-  tran $&tstep $&tstop
-  let window = (time ge const.tsettle) * (time le const.tstrobe)
-  let net = mean((i(vp_meter) - i(vreference_meter) - i(vsink_meter))*window)/mean(window)
-  let level = mean(v(s)*window)/mean(window)
-  let phase1 = (time ge const.trise1) * (time le const.trise2)
-  let drawn = mean(i(vcomparator_supply)*phase1)/mean(phase1)
-  let linecurrent = mean((i(vline_ipk1) + i(vline_ipk2))*phase1)/mean(phase1)
-  let decision = v(cmp)[length(time) - 1]
-  set net_value = "$&net"
-  set level_value = "$&level"
-  set drawn_value = "$&drawn"
-  set line_value = "$&linecurrent"
-  set decision_value = "$&decision"
-  destroy
-  setplot const
-  let slow = $level_value
-  let supply = $drawn_value
-  let lines = $line_value
-  if $decision_value > half
-    let upper = middle
-    let netupper = $net_value
-    let found_upper = 1
-  else
-    let low = middle
-    let netlow = $net_value
-    let found_low = 1
+* a narrow search first; a threshold outside it leaves one end unseen, and the wide search runs
+let span = 0.00625*full/slope
+let halvings = 6 - 2*const.lean
+let searches = 0
+let bracketed = 0
+while (searches < 2) & (bracketed < 0.5)
+  let low = gate_zero - span
+  let upper = gate_zero + span
+  let found_low = 0
+  let found_upper = 0
+  let netlow = 0
+  let netupper = 0
+  let slow = 0
+  let supply = 0
+  let lines = 0
+  let count = 0
+  while count < halvings
+    let middle = (low + upper)/2
+    alter vsink_gate dc = $&middle
+    tran $&tstep $&tstop
+    let window = (time ge const.tsettle) * (time le const.tstrobe)
+    let net = mean((i(vp_meter) - i(vreference_meter) - i(vsink_meter))*window)/mean(window)
+    let level = mean(v(s)*window)/mean(window)
+    let phase1 = (time ge const.trise1) * (time le const.trise2)
+    let drawn = mean(i(vcomparator_supply)*phase1)/mean(phase1)
+    let linecurrent = mean((i(vline_ipk1) + i(vline_ipk2))*phase1)/mean(phase1)
+    let decision = v(cmp)[length(time) - 1]
+    set net_value = "$&net"
+    set level_value = "$&level"
+    set drawn_value = "$&drawn"
+    set line_value = "$&linecurrent"
+    set decision_value = "$&decision"
+    destroy
+    setplot const
+    let slow = $level_value
+    let supply = $drawn_value
+    let lines = $line_value
+    if $decision_value > half
+      let upper = middle
+      let netupper = $net_value
+      let found_upper = 1
+    else
+      let low = middle
+      let netlow = $net_value
+      let found_low = 1
+    end
+    let count = count + 1
   end
-  let count = count + 1
+* both ends of the search must have been seen, or the threshold lies outside it
+  let bracketed = found_low*found_upper
+  let span = 0.05*full/slope
+  let halvings = 9 - 2*const.lean
+  let searches = searches + 1
 end
 let threshold_na = 1e9*(netlow + netupper)/2
 let threshold_abs_na = abs(threshold_na)
 let resolution_na = 1e9*(netupper - netlow)
-* both ends of the search must have been seen, or the threshold lies outside it
-let bracketed = found_low*found_upper
 let s_phase1_v = slow
 let comparator_supply_ua = 1e6*supply
 let comparator_lines_ua = 1e6*lines
 let comparator_current_ua = comparator_supply_ua + comparator_lines_ua
 print threshold_na threshold_abs_na resolution_na bracketed s_phase1_v comparator_supply_ua comparator_lines_ua comparator_current_ua
+* the mismatch rows read the threshold alone
+if (const.lean > 0.5) | (const.mismatch > 0.5)
+  quit
+end
 
 * S AT THE ENDS
 * P holding nothing (the reference alone, net -Iref) and P holding Iref + full scale; the second also

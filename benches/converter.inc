@@ -2,7 +2,8 @@
 
 .param tstartwidth = {tclk}
 .param iset = {(code + 0.5) * fullscale / 256}
-.param tstop = {tstart + 42 * tclk}
+* DONE falls 35.3 (fast) or 37.7 (slow) CLK periods after tstart
+.param tstop = {tstart + 40 * tclk}
 
 .include stimulus.inc
 

@@ -117,7 +117,7 @@ xcore inputa inputb inputp ipc1 ipc2 ipc4 inc1 inc2 inc4 gaf gaf_b gas gas_b gbf
 xsteering s inputa inputb inputp ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_steering
 
 * reltol 1e-5, because the default leaves tens of nanoamperes of numerical error in the held currents
-.options reltol=1e-5
+.options reltol=1e-5 klu
 .tran {tclk/1000} {49*tclk} 0 {tclk/100}
 .save i(vmeter) i(vload) v(s)
 

@@ -25,20 +25,24 @@ def evaluate(values):
     share = number(values, "reference_share")
     if share not in (1.0, 0.25):
         raise MeasureError(f"reference share {share} is neither 1 nor 1/4")
+    mismatch = number(values, "mismatch_run")
+    if mismatch not in (0.0, 1.0):
+        raise MeasureError(f"mismatch_run {mismatch} is neither 0 nor 1")
     input_ratio = ratio_error_pct(number(values, "out_full"), number(values, "pin_full"))
     reference_ratio = ratio_error_pct(number(values, "reference_out"), share * number(values, "reference_pin"))
-    high = overshoot_pct(*(number(values, f"{name}_high") for name in ("start", "peak", "final")))
-    low = overshoot_pct(*(number(values, f"{name}_low") for name in ("start", "peak", "final")))
-    return {
+    figures = {
         "in_ratio_error_pct": input_ratio,
         "in_error_10_pct": ratio_error_pct(number(values, "out_tenth"), number(values, "pin_tenth")),
         "ref_ratio_error_pct": reference_ratio,
         # the converter reads the input against the reference, so its gain is the ratio of the two ratios
         "gain_error_pct": 100 * ((1 + input_ratio / 100) / (1 + reference_ratio / 100) - 1),
-        "overshoot_high_pct": high,
-        "overshoot_low_pct": low,
-        "overshoot_pct": max(high, low),
     }
+    # a mismatch sample runs no step
+    if mismatch == 0.0:
+        high = overshoot_pct(*(number(values, f"{name}_high") for name in ("start", "peak", "final")))
+        low = overshoot_pct(*(number(values, f"{name}_low") for name in ("start", "peak", "final")))
+        figures |= {"overshoot_high_pct": high, "overshoot_low_pct": low, "overshoot_pct": max(high, low)}
+    return figures
 
 
 def main(arguments):

@@ -6,6 +6,7 @@ Input and reference mirror ratios
 .csparam tenth={0.1 * full}
 .csparam share={mode > 0.5 ? 1 : 0.25}
 .csparam logic_high={vdd}
+.csparam mismatch={MC_MM_SWITCH}
 
 * SUPPLIES
 * the bias tree has its own supply source, so its current can be read apart
@@ -81,6 +82,8 @@ vs s_hold vss 0.8
 vsum s s_hold 0
 cs s vss 0.2p ; wire and device estimate
 
+.options klu
+
 * MEASURES
 .control
 set num_threads=1
@@ -99,14 +102,19 @@ let bias_supply_ua = -1e6 * i(vdd_bias)[top]
 print pin_tenth out_tenth pin_full out_full pin_10_v pin_100_v bias_supply_ua
 
 * REGULATION LOOPS
-* the output current around a small input step near full scale and one near the bottom
-tran 0.2n 3u
-meas tran start_high avg i(vsum) from=250n to=300n
-meas tran peak_high max i(vsum) from=300n to=800n
-meas tran final_high avg i(vsum) from=750n to=800n
-meas tran start_low avg i(vsum) from=1.45u to=1.5u
-meas tran peak_low max i(vsum) from=1.5u to=3u
-meas tran final_low avg i(vsum) from=2.95u to=3u
+* the output current around a small input step near full scale and one near the bottom; the
+* mismatch rows read the ratios alone, so a mismatch sample skips it
+let mismatch_run = const.mismatch
+print mismatch_run
+if const.mismatch < 0.5
+  tran 0.2n 3u
+  meas tran start_high avg i(vsum) from=250n to=300n
+  meas tran peak_high max i(vsum) from=300n to=800n
+  meas tran final_high avg i(vsum) from=750n to=800n
+  meas tran start_low avg i(vsum) from=1.45u to=1.5u
+  meas tran peak_low max i(vsum) from=1.5u to=3u
+  meas tran final_low avg i(vsum) from=2.95u to=3u
+end
 
 * REFERENCE RATIO
 * reference onto s with the input dumped, against the current that enters the iref pin

@@ -51,6 +51,15 @@ def signoff_run(environment=None):
             environment_value("SIGNOFF_NETLIST", environment), run_mode(environment))
 
 
+def mismatch_run(header):
+    """Whether the run's header switches the kit's device mismatch on."""
+    with open(header) as source:
+        values = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", source.read(), re.MULTILINE | re.IGNORECASE)
+    if len(values) != 1 or values[0] not in ("0", "1"):
+        raise MeasureError(f"{header} does not set MC_MM_SWITCH to 0 or 1")
+    return values[0] == "1"
+
+
 # DECKS
 
 def deck_text(body, header, netlist, parameters):
@@ -208,7 +217,7 @@ def block_runs(folder, header, netlist, mode):
     blocks = simulate(folder, "blocks", os.path.join(BENCHES, "model_blocks.sp"), header, netlist, {"mode": mode})
     parameters |= mirror_parameters(blocks, mode)
     parameters |= noise_parameters(blocks)
-    comparator = simulate(folder, "threshold", os.path.join(BENCHES, "model_comparator.sp"), header, netlist, {"mode": mode})
+    comparator = simulate(folder, "threshold", os.path.join(BENCHES, "comparator.sp"), header, netlist, {"mode": mode, "lean": 1})
     parameters |= threshold_parameter(comparator)
     doubling = simulate(folder, "doubling", os.path.join(BENCHES, "model_doubling.sp"), header, netlist, {"mode": mode})
     points = doubling_points(doubling)

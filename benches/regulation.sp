@@ -68,7 +68,7 @@ xcore inputa inputb inputp ipc1 ipc2 ipc4 inc1 inc2 inc4 gaf gaf_b gas gas_b gbf
 xsteering s inputa inputb inputp ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_steering
 cs s vss 0.2p   ; wire and device estimate
 
-.options reltol=1e-5
+.options reltol=1e-5 klu
 .save v(xcore.draina) v(xcore.drainb) v(xcore.drainp) v(xcore.biasa) v(xcore.biasb) v(xcore.biasp) v(inputa) v(inputp)
 
 * MEASURES

@@ -4,6 +4,14 @@
 
 .include macro.inc
 
+* SIMULATOR
+* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole deck, which doubles the
+* time points of a conversion. xtrtol keeps the default of 7 that every block bench runs with.
+* KLU is left out: it needed true gmin stepping for the power-down operating point.
+.control
+set xtrtol=7
+.endc
+
 .param tclk = {mode > 0.5 ? 62.5n : 250n}
 .param fullscale = {mode > 0.5 ? 40u : 10u}
 .param tedge = 200p

@@ -528,3 +528,33 @@ steps until it lands within 0.42 to 0.58 of its LSB. Loop state lives in control
 next transient. At tt the first level took one correction and the second none, the inputs sat
 at 0.526 and 0.500 of their LSB, and the codes read 2 and 128 against ideal codes of 1 and 128
 (``make backtoback CORNER=tt``, schematic).
+
+Simulator settings and the length of a whole run
+------------------------------------------------
+
+A whole ``signoff run`` of the converter took about an hour on 8 cores, and most of it went into
+time points that the figures did not need:
+
+- Any XSPICE device makes ngspice lower ``trtol`` from 7 to 1 for the whole deck, so the
+  converter decks, which run the controller through d_cosim, took 12448 time points for a fast
+  conversion against 6923 at the default. The converter decks now ``set xtrtol=7``, the tolerance
+  every block bench runs with. A conversion at tt, code 128, fast mode took 79 against 133 CPU
+  seconds with the same code, pin current and DONE time, and 0.6383 against 0.6395 mW.
+- The KLU solver cut that conversion to 56 s, but it needed true gmin stepping for the
+  power-down operating point, and the codes bench rejects such a run. The converter decks keep the
+  default solver; the comparator, doubling, settling, regulation and mirror decks use KLU. The
+  comparator bench read the same thresholds (76 against 46 CPU s); the doubling bench moved its
+  points by at most 0.3 nA (136 against 111 s). Gear integration (133 s) and ``trtol=30`` (80 s)
+  moved the doubling points by up to 2.2 nA and were not kept.
+- The comparator bench searches six halvings of a 0.63 uA span (0.16 uA slow) first and the old
+  nine of 5 uA only when the threshold lies outside it. Both end on the same grid, so the
+  thresholds came out exactly as before at tt fast (-5.447 nA) and slow (3.002 nA), at ss_cold
+  fast (30.629 nA) and in two mismatch samples (29.282 and 10.127 nA). The model's threshold run is
+  now the same deck with ``lean=1``, four and seven halvings, and no runs at the ends.
+- Mismatch samples run only what the mismatch rows read: the comparator bench skips S at the
+  ends, the mirrors bench its step response, and the codes bench its block runs and model. Each
+  deck reads the kit's mismatch switch from the run's header.
+
+A codes run at tt, code 128, fast mode took 130 against 238 CPU seconds (``signoff sim
+signoff/tonsi.toml codes``, schematic) with the same code and the same model parameters, and a
+comparator run 42 against 85 s. Scratch copies of the run folders gave the per-option figures.

@@ -17,6 +17,7 @@ def measures(**changes):
         "reference_pin": 39.93e-6, "reference_out": 39.93e-6 * 0.98, "reference_share": 1.0,
         "start_high": 36e-6, "peak_high": 41e-6, "final_high": 40e-6,
         "start_low": 2e-6, "peak_low": 2.5e-6, "final_low": 2.4e-6,
+        "mismatch_run": 0,
     }
     values |= changes
     return {name: repr(value) for name, value in values.items()}
@@ -47,6 +48,14 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(low_worse["overshoot_pct"], 50.0, places=9)
         self.assertAlmostEqual(low_worse["overshoot_high_pct"], 10.0, places=9)
 
+    def test_mismatch_sample_has_ratios_without_steps(self):
+        values = measures(mismatch_run=1)
+        for name in ("start_high", "peak_high", "final_high", "start_low", "peak_low", "final_low"):
+            del values[name]
+        figures = mirrors.evaluate(values)
+        self.assertAlmostEqual(figures["in_ratio_error_pct"], 1.0, places=9)
+        self.assertNotIn("overshoot_pct", figures)
+
     def test_falling_step_fails(self):
         # both bench steps rise, so a falling output means a swapped sign or window
         with self.assertRaises(mirrors.MeasureError):
@@ -55,7 +64,7 @@ class KnownAnswers(unittest.TestCase):
 
 class BadInput(unittest.TestCase):
     def test_missing_measure(self):
-        for name in ("pin_full", "reference_share", "peak_low"):
+        for name in ("pin_full", "reference_share", "peak_low", "mismatch_run"):
             values = measures()
             del values[name]
             with self.assertRaises(mirrors.MeasureError):
@@ -66,6 +75,14 @@ class BadInput(unittest.TestCase):
         values["out_full"] = "failed"
         with self.assertRaises(mirrors.MeasureError):
             mirrors.evaluate(values)
+
+    def test_nominal_run_without_steps_fails(self):
+        values = measures()
+        del values["final_high"]
+        with self.assertRaises(mirrors.MeasureError):
+            mirrors.evaluate(values)
+        with self.assertRaises(mirrors.MeasureError):
+            mirrors.evaluate(measures(mismatch_run=0.5))
 
     def test_wrong_share(self):
         with self.assertRaises(mirrors.MeasureError):

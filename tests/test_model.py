@@ -113,6 +113,23 @@ class Environment(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.signoff_run(environment)
 
+    def test_mismatch_switch_from_the_header(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        header = os.path.join(folder, "header.spice")
+        for text, expected in ((".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n", True),
+                               (".param MC_PR_SWITCH=1\n.param MC_MM_SWITCH=0\n", False)):
+            with open(header, "w") as target:
+                target.write(text)
+            self.assertEqual(model.mismatch_run(header), expected)
+        for text in (".param MC_PR_SWITCH=1\n", ".param MC_MM_SWITCH=yes\n"):
+            with open(header, "w") as target:
+                target.write(text)
+            with self.assertRaises(MeasureError):
+                model.mismatch_run(header)
+        with self.assertRaises(OSError):
+            model.mismatch_run(os.path.join(folder, "absent.spice"))
+
 
 class Parameters(unittest.TestCase):
     def test_mirror_line_and_reference(self):
