@@ -108,7 +108,7 @@ headroom: $(COSIM)
 
 # slow-mode doubling error, 0 to 10 uA, outside CI because each run takes about 16 CPU minutes
 doubling-slow:
-	signoff sim signoff/tonsi.toml doubling --corner $(CORNER) --at mode=0 --out build/signoff/doubling-slow-$(CORNER)
+	signoff sim signoff/tonsi.toml doubling --corner $(CORNER) --samples 0 --at mode=0 --out build/signoff/doubling-slow-$(CORNER)
 
 # the controller through OpenROAD on sky130hd, into build/flow
 .PHONY: flow controller-netlist

@@ -87,7 +87,7 @@ xdrivers gaf_in gas_in gbf_in gbs_in gpf_in gps_in sa_in sk_in sb_in sp_in
 + sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_cell_drivers
 
 * INPUT
-iin vss in pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} {0.5*fullscale} {7.5*tclk} {0.5*fullscale} {7.5*tclk+1n} {fullscale} {11.5*tclk} {fullscale} {11.5*tclk+1n} 0 {15.5*tclk} 0 {15.5*tclk+1n} {fullscale} {19.5*tclk} {fullscale} {19.5*tclk+1n} {0.25*fullscale} {23.5*tclk} {0.25*fullscale} {23.5*tclk+1n} {fullscale} {27.5*tclk} {fullscale} {27.5*tclk+1n} {0.5*fullscale} {31.5*tclk} {0.5*fullscale} {31.5*tclk+1n} {fullscale} {35.5*tclk} {fullscale} {35.5*tclk+1n} {0.75*fullscale} {39.5*tclk} {0.75*fullscale} {39.5*tclk+1n} {fullscale} {43.5*tclk} {fullscale} {43.5*tclk+1n} {fullscale} {47.5*tclk} {fullscale} {47.5*tclk+1n} {fullscale})
+iin vss in pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} 0 {7.5*tclk} 0 {7.5*tclk+1n} {fullscale} {11.5*tclk} {fullscale} {11.5*tclk+1n} {0.25*fullscale} {15.5*tclk} {0.25*fullscale} {15.5*tclk+1n} {fullscale} {19.5*tclk} {fullscale} {19.5*tclk+1n} {0.5*fullscale} {23.5*tclk} {0.5*fullscale} {23.5*tclk+1n} {fullscale} {27.5*tclk} {fullscale} {27.5*tclk+1n} {0.75*fullscale} {31.5*tclk} {0.75*fullscale} {31.5*tclk+1n} {fullscale} {35.5*tclk} {fullscale} {35.5*tclk+1n} {fullscale} {39.5*tclk} {fullscale} {39.5*tclk+1n} {fullscale})
 rin in vss 10meg
 cin in vss 1p
 xsteerin in meter si si_b vdd vss transmission
@@ -118,48 +118,48 @@ xsteering s inputa inputb inputp ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 sa sa_b
 
 * reltol 1e-5, because the default leaves tens of nanoamperes of numerical error in the held currents
 .options reltol=1e-5 klu
-.tran {tclk/1000} {49*tclk} 0 {tclk/100}
+.tran {tclk/1000} {41*tclk} 0 {tclk/100}
 .save i(vmeter) i(vload) v(s)
 
 * MEASURES
-.meas tran point1_sample_a avg i(vmeter) from={13.4*tclk} to={13.45*tclk}
-.meas tran point1_sample_b avg i(vmeter) from={14.4*tclk} to={14.45*tclk}
-.meas tran point1_output avg i(vload) from={16.5*tclk} to={16.95*tclk}
-.meas tran point1_s2_v find v(s) at={13.44*tclk}
-.meas tran point1_s3_v find v(s) at={14.44*tclk}
-.meas tran point1_s4_v find v(s) at={15.44*tclk}
+.meas tran point1_sample_a avg i(vmeter) from={5.4*tclk} to={5.45*tclk}
+.meas tran point1_sample_b avg i(vmeter) from={6.4*tclk} to={6.45*tclk}
+.meas tran point1_output avg i(vload) from={8.5*tclk} to={8.95*tclk}
+.meas tran point1_s2_v find v(s) at={5.44*tclk}
+.meas tran point1_s3_v find v(s) at={6.44*tclk}
+.meas tran point1_s4_v find v(s) at={7.44*tclk}
 .meas tran point1_iin_ua param='(point1_sample_a+point1_sample_b)*0.5e6'
 .meas tran point1_error_na param='(point1_sample_a+point1_sample_b-point1_output)*1e9'
-.meas tran point2_sample_a avg i(vmeter) from={21.4*tclk} to={21.45*tclk}
-.meas tran point2_sample_b avg i(vmeter) from={22.4*tclk} to={22.45*tclk}
-.meas tran point2_output avg i(vload) from={24.5*tclk} to={24.95*tclk}
-.meas tran point2_s2_v find v(s) at={21.44*tclk}
-.meas tran point2_s3_v find v(s) at={22.44*tclk}
-.meas tran point2_s4_v find v(s) at={23.44*tclk}
+.meas tran point2_sample_a avg i(vmeter) from={13.4*tclk} to={13.45*tclk}
+.meas tran point2_sample_b avg i(vmeter) from={14.4*tclk} to={14.45*tclk}
+.meas tran point2_output avg i(vload) from={16.5*tclk} to={16.95*tclk}
+.meas tran point2_s2_v find v(s) at={13.44*tclk}
+.meas tran point2_s3_v find v(s) at={14.44*tclk}
+.meas tran point2_s4_v find v(s) at={15.44*tclk}
 .meas tran point2_iin_ua param='(point2_sample_a+point2_sample_b)*0.5e6'
 .meas tran point2_error_na param='(point2_sample_a+point2_sample_b-point2_output)*1e9'
-.meas tran point3_sample_a avg i(vmeter) from={29.4*tclk} to={29.45*tclk}
-.meas tran point3_sample_b avg i(vmeter) from={30.4*tclk} to={30.45*tclk}
-.meas tran point3_output avg i(vload) from={32.5*tclk} to={32.95*tclk}
-.meas tran point3_s2_v find v(s) at={29.44*tclk}
-.meas tran point3_s3_v find v(s) at={30.44*tclk}
-.meas tran point3_s4_v find v(s) at={31.44*tclk}
+.meas tran point3_sample_a avg i(vmeter) from={21.4*tclk} to={21.45*tclk}
+.meas tran point3_sample_b avg i(vmeter) from={22.4*tclk} to={22.45*tclk}
+.meas tran point3_output avg i(vload) from={24.5*tclk} to={24.95*tclk}
+.meas tran point3_s2_v find v(s) at={21.44*tclk}
+.meas tran point3_s3_v find v(s) at={22.44*tclk}
+.meas tran point3_s4_v find v(s) at={23.44*tclk}
 .meas tran point3_iin_ua param='(point3_sample_a+point3_sample_b)*0.5e6'
 .meas tran point3_error_na param='(point3_sample_a+point3_sample_b-point3_output)*1e9'
-.meas tran point4_sample_a avg i(vmeter) from={37.4*tclk} to={37.45*tclk}
-.meas tran point4_sample_b avg i(vmeter) from={38.4*tclk} to={38.45*tclk}
-.meas tran point4_output avg i(vload) from={40.5*tclk} to={40.95*tclk}
-.meas tran point4_s2_v find v(s) at={37.44*tclk}
-.meas tran point4_s3_v find v(s) at={38.44*tclk}
-.meas tran point4_s4_v find v(s) at={39.44*tclk}
+.meas tran point4_sample_a avg i(vmeter) from={29.4*tclk} to={29.45*tclk}
+.meas tran point4_sample_b avg i(vmeter) from={30.4*tclk} to={30.45*tclk}
+.meas tran point4_output avg i(vload) from={32.5*tclk} to={32.95*tclk}
+.meas tran point4_s2_v find v(s) at={29.44*tclk}
+.meas tran point4_s3_v find v(s) at={30.44*tclk}
+.meas tran point4_s4_v find v(s) at={31.44*tclk}
 .meas tran point4_iin_ua param='(point4_sample_a+point4_sample_b)*0.5e6'
 .meas tran point4_error_na param='(point4_sample_a+point4_sample_b-point4_output)*1e9'
-.meas tran point5_sample_a avg i(vmeter) from={45.4*tclk} to={45.45*tclk}
-.meas tran point5_sample_b avg i(vmeter) from={46.4*tclk} to={46.45*tclk}
-.meas tran point5_output avg i(vload) from={48.5*tclk} to={48.95*tclk}
-.meas tran point5_s2_v find v(s) at={45.44*tclk}
-.meas tran point5_s3_v find v(s) at={46.44*tclk}
-.meas tran point5_s4_v find v(s) at={47.44*tclk}
+.meas tran point5_sample_a avg i(vmeter) from={37.4*tclk} to={37.45*tclk}
+.meas tran point5_sample_b avg i(vmeter) from={38.4*tclk} to={38.45*tclk}
+.meas tran point5_output avg i(vload) from={40.5*tclk} to={40.95*tclk}
+.meas tran point5_s2_v find v(s) at={37.44*tclk}
+.meas tran point5_s3_v find v(s) at={38.44*tclk}
+.meas tran point5_s4_v find v(s) at={39.44*tclk}
 .meas tran point5_iin_ua param='(point5_sample_a+point5_sample_b)*0.5e6'
 .meas tran point5_error_na param='(point5_sample_a+point5_sample_b-point5_output)*1e9'
 .meas tran error_na param='max(max(max(max(abs(point1_error_na), abs(point2_error_na)), abs(point3_error_na)), abs(point4_error_na)), abs(point5_error_na))'

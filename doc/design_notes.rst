@@ -551,6 +551,9 @@ time points that the figures did not need:
   thresholds came out exactly as before at tt fast (-5.447 nA) and slow (3.002 nA), at ss_cold
   fast (30.629 nA) and in two mismatch samples (29.282 and 10.127 nA). The model's threshold run is
   now the same deck with ``lean=1``, four and seven halvings, and no runs at the ends.
+- The doubling bench opened with a full-scale and a half-scale period ahead of the full-scale
+  period that precedes its first point. Without them a run is 41 CLK periods long against 49, and
+  the points moved by at most 0.2 nA at tt and 0.45 nA at ff_hot (fast mode).
 - Mismatch samples run only what the mismatch rows read: the comparator bench skips S at the
   ends, the mirrors bench its step response, and the codes bench its block runs and model. Each
   deck reads the kit's mismatch switch from the run's header.
