@@ -106,7 +106,7 @@ headroom: $(COSIM)
 	cd $(HEADROOM) && ngspice -b run.sp > run.log 2>&1 || { tail -n 40 run.log; exit 1; }
 	python3 benches/headroom.py $(HEADROOM)
 
-# slow-mode doubling error, 0 to 10 uA, outside CI because each run takes about 16 CPU minutes
+# slow-mode doubling error, 0 to 10 uA, a stretch record outside CI
 doubling-slow:
 	signoff sim signoff/tonsi.toml doubling --corner $(CORNER) --samples 0 --at mode=0 --out build/signoff/doubling-slow-$(CORNER)
 

@@ -10,18 +10,9 @@ module tonsi_model_bench;
   real        iin = 0.0, iref = 40e-6;
   real        period = 62.5, duty = 0.45;
 
-  tonsi_ctrl controller (
-    .clk, .pd, .mode, .start, .cmp,
-    .gaf_en, .gas_en, .gbf_en, .gbs_en, .gpf_en, .gps_en,
-    .sa_en, .sk_en, .sb_en, .sp_en, .si_en, .sr_en, .sc_en, .st_en,
-    .data, .done
-  );
+  tonsi_ctrl controller (.*);
 
-  tonsi_model loop (
-    .gaf_en, .gas_en, .gbf_en, .gbs_en, .gpf_en, .gps_en,
-    .sa_en, .sk_en, .sb_en, .sp_en, .si_en, .sr_en, .sc_en, .st_en,
-    .mode, .iin, .iref, .cmp
-  );
+  tonsi_model loop (.*);
 
   // CLOCK
   // one phase a period, 16 MHz fast and 4 MHz slow

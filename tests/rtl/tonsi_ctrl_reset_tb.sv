@@ -11,12 +11,7 @@ module tonsi_ctrl_reset_tb;
   logic       sa_en, sk_en, sb_en, sp_en, si_en, sr_en, sc_en, st_en;
   real        period = 62.5, duty = 0.45;
 
-  tonsi_ctrl controller (
-    .clk, .pd, .mode, .start, .cmp,
-    .gaf_en, .gas_en, .gbf_en, .gbs_en, .gpf_en, .gps_en,
-    .sa_en, .sk_en, .sb_en, .sp_en, .si_en, .sr_en, .sc_en, .st_en,
-    .data, .done
-  );
+  tonsi_ctrl controller (.*);
 
 `ifdef SDF
   initial $sdf_annotate(`SDF, controller);
