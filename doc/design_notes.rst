@@ -561,3 +561,18 @@ time points that the figures did not need:
 A codes run at tt, code 128, fast mode took 130 against 238 CPU seconds (``signoff sim
 signoff/tonsi.toml codes``, schematic) with the same code and the same model parameters, and a
 comparator run 42 against 85 s. Scratch copies of the run folders gave the per-option figures.
+
+Slow codes read high at ff_hot
+------------------------------
+
+Every slow-mode code at ff_hot read 0 to 2 LSB high in the whole run, and the model, which takes
+the reference ratio with S held at 0.8 V, read one LSB less at codes 128 and 191. ``make headroom
+CORNER=ff_hot MODE=0`` showed the reference mirror's cascode 0.116 V out of saturation in phases 2
+and 3 of period 2 at code 128, while the reference sinks from S with S at 0.424 V. The mirrors
+deck with S held at 0.42, 0.5 and 0.6 V in place of 0.8 V (ff_hot, slow mode, schematic) gave a
+reference unit's output of 9.952, 10.011 and 10.025 uA against 10.027 uA: 75 nA short, about two
+slow LSB, at the level that the NMOS cells hold S to at ff_hot. The unit's 10.9/12 um bottom device
+has 0.31 V of Vdsat at 0.36 V of Vds, so the cascode gets 0.05 V. The slow doubling error at
+ff_hot also raises the residue, by -0.45 % of the input (``make doubling-slow``). Neither is
+mended: the bottom device's size is set by matching and by tracking the bias tree's sub-units, and
+S in phases 2 and 3 is the NMOS cells' input level in the drawn core.
