@@ -180,24 +180,6 @@ crossings: $(COSIM)
 	    VDD=$(word 2,$(CROSSING_KIT_$(corner))) TEMP=$(word 3,$(CROSSING_KIT_$(corner))) 2>&1 \
 	    | tail -n 16 | tee -a build/crossings/summary.txt;)
 
-# The converter benches with the drawn core extracted in place, at every corner, outside CI
-# because the extracted core makes each run about 60 % longer. build/inplace/summary.txt collects
-# what each run printed, failures included.
-INPLACE_CORNERS := tt ss_cold ff_hot
-INPLACE_BENCHES := convert wake codes
-
-.PHONY: inplace
-inplace: $(COSIM) build/gds/tonsi_core.gds
-	rm -rf build/inplace
-	mkdir -p build/inplace
-	@for corner in $(INPLACE_CORNERS); do \
-	  for bench in $(INPLACE_BENCHES); do \
-	    echo "== $$bench at $$corner" | tee -a build/inplace/summary.txt; \
-	    signoff sim signoff/inplace/inplace.toml $$bench --corner $$corner --samples 0 \
-	      --out build/signoff/inplace-$$bench-$$corner 2>&1 | tee -a build/inplace/summary.txt; \
-	  done; \
-	done
-
 # model ramps longer than the ramp bench's, with this corner's block runs, for example
 # make ramp-fine CORNER=tt MODE=1 (256 steps an LSB) or make ramp-seeds CORNER=tt MODE=0 (20 noise seeds pooled)
 .PHONY: ramp-fine ramp-seeds

@@ -576,3 +576,33 @@ has 0.31 V of Vdsat at 0.36 V of Vds, so the cascode gets 0.05 V. The slow doubl
 ff_hot also raises the residue, by -0.45 % of the input (``make doubling-slow``). Neither is
 mended: the bottom device's size is set by matching and by tracking the bias tree's sub-units, and
 S in phases 2 and 3 is the NMOS cells' input level in the drawn core.
+
+Lower coupling exposed an error at ff_hot
+-----------------------------------------
+
+The drawn core missed its extracted doubling row at ss_cold (108.5 nA, limit 80), where the
+dummies' drive lines coupled 41 aF into A's and B's gates against 22 aF for their switches.
+Magic counts fringe out to 8 um, and the extractions of the built GDS located the rest:
+
+- The gate spine ran 2.4 um from the switches and took about 10 aF from each switch's input and
+  drive. It now sits 4.6 um further out, with grounded metal2 between, which took A's input
+  coupling from 47.9 to 28.7 aF.
+- A dummy with its drive contact turned down faced its gate-net bar to the end of its switch's
+  input strip (+5 aF). A grounded metal1 line now runs between facing bars.
+- Each switch's drive stub ran 0.26 um beside its input stub for about 24 um (2.3 fF) and kicked
+  the input node at switch-off. More spacing and a grounded metal2 line leave 0.23 fF.
+- The dummies' gate-net bars now sit 0.8 um off the poly end with the drive contact 1.0 um off
+  the strip ends. The first try at this ignored bars below a device in placement and failed DRC
+  on metal2 spacing between spine stubs, and a shield tied to both P's n-tap and the vss track
+  shorted the rails.
+
+With the coupling cut, ff_hot rose from 65 to 113 nA. Scratch decks on the extracted netlist with
+capacitors edited (fast mode) put the cause in the layout's own capacitance on the regulation
+amplifiers' outputs and the cells' inputs, about +90 nA at ff_hot for low currents, which the
+input and drive coupling had hidden. Local-interconnect strips along the gate-net strips of A's
+and B's fast switches (1.08 um) and of P's p halves (0.75 and 0.375 um) now balance each switch's
+drive coupling against its dummy's (A: 21.3 against 19.1 aF). The extracted doubling error is
+35.0 nA at tt, 53.9 at ss_cold and 65.3 at ff_hot against 80 (``signoff run
+signoff/tonsi_core.toml``, capacitance only), and the core grew from 17508 to 20400 um2. The
+balance is a fixed charge, so its spread over process and its effect in slow mode, where the slow
+pairs stay unbalanced (13.2 against 19.3 aF), were not simulated.

@@ -6,20 +6,25 @@ set gds_path build/gds/tonsi_core.gds
 
 # STACKS
 # Each cell is one column of devices, listed from the bottom up, NMOS under the well and PMOS in it.
-# A device of the netlist that no stack names stops the build.
+# A device of the netlist that no stack names stops the build. drive_below turns a dummy's drive contact
+# down, away from a switch's gate-net bar above it; gap_above adds room above a device; gate_li gives the
+# length of li on a switch's gate-net strip, which balances its drive's coupling against its dummy's.
 set columns {
     a {memory memorya gate gatea mirror 0
        nmos {biasamplifierloada compensationa amplifiera cascodea memorya dummyfasta gatefasta gateslowa dummyslowa}
        pmos {amplifierloada biasa biascascodea biasamplifiera biascompensationa}
-       inputs {gatefasta up gateslowa down} downward {cascodea memorya}}
+       inputs {gatefasta up gateslowa down} downward {cascodea memorya} drive_below {dummyfasta} gap_above {dummyfasta 1.0}
+       gate_li {gatefasta 1.1 gateslowa 1.1}}
     p {memory memoryp gate gatep mirror 0
        nmos {biascompensationp biasamplifierp biasp biascascodep amplifierloadp dummyslowp_n gateslowp_n gatefastp_n dummyfastp_n}
        pmos {dummyfastp_p gatefastp_p gateslowp_p dummyslowp_p memoryp cascodep amplifierp compensationp biasamplifierloadp}
-       inputs {gateslowp_n up gatefastp_n down gatefastp_p up gateslowp_p down} downward {memoryp}}
+       inputs {gateslowp_n up gatefastp_n down gatefastp_p up gateslowp_p down} downward {memoryp}
+       drive_below {dummyslowp_n dummyfastp_p} gate_li {gatefastp_p 0.75 gateslowp_p 0.375}}
     b {memory memoryb gate gateb mirror 1
        nmos {biasamplifierloadb compensationb amplifierb cascodeb memoryb dummyfastb gatefastb gateslowb dummyslowb}
        pmos {amplifierloadb biasb biascascodeb biasamplifierb biascompensationb}
-       inputs {gatefastb up gateslowb down} downward {cascodeb memoryb}}
+       inputs {gatefastb up gateslowb down} downward {cascodeb memoryb} drive_below {dummyfastb} gap_above {dummyfastb 1.0}
+       gate_li {gatefastb 1.1 gateslowb 1.1}}
 }
 
 # SPACINGS IN UM
@@ -30,6 +35,10 @@ set track_pitch 1.0
 set track_width 0.5
 set bus_pitch 1.4
 set bus_width 0.6
+set dummy_lift 1.0       ;# a dummy's poly contact off its strips' ends
+set dummy_bar_gap 0.8    ;# a dummy's gate-net bar off its poly's end
+set input_gap 0.8        ;# a switch's input bar off its drive row, room for a shield
+set switch_gate_li 0.6   ;# gate-net li kept this far from a switch's input end
 
 # NETLIST
 
@@ -153,15 +162,18 @@ proc plan_device {name device spec toward} {
         set facing [dict create $other $direction $gate_net [expr {$direction eq "up" ? "down" : "up"}]]
         set input_up [expr {$direction eq "up"}]
     } elseif {$source eq $gate_net} {
-        # A dummy's strips all carry the gate net; its bar faces away from the drive's contact on top.
-        set facing [dict create $gate_net down]
+        # A dummy's strips all carry the gate net; its bar faces away from the drive's contact, which
+        # is on top unless a switch's gate-net bar lies above.
+        set input_up [expr {!([dict exists $spec drive_below] && $name in [dict get $spec drive_below])}]
+        set facing [dict create $gate_net [expr {$input_up ? "down" : "up"}]]
     } elseif {[dict exists $spec downward] && $name in [dict get $spec downward]} {
         set facing [dict create $drain down $source up]
     } else {
         set facing [dict create $drain up $source down]
     }
     if {![info exists input_up]} {set input_up 1}
-    return [dict create nets $nets facing $facing fingers $fingers memory $memory switch $switch dummy $dummy input_up $input_up]
+    return [dict create nets $nets facing $facing fingers $fingers memory $memory switch $switch dummy $dummy input_up $input_up gate_net $gate_net \
+        gate_li [expr {[dict exists $spec gate_li $name] ? [dict get $spec gate_li $name] : 0}]]
 }
 
 # DEVICE GENERATION
@@ -179,7 +191,7 @@ proc selected_box {layer x1 y1 x2 y2} {
 }
 
 proc generate {name device plan} {
-    global generated
+    global generated dummy_lift switch_gate_li
     if {[dict exists $generated $name]} {return [dict get $generated $name]}
     set fingers [dict get $plan fingers]
     set switch [dict get $plan switch]
@@ -194,7 +206,7 @@ proc generate {name device plan} {
     # away from the gate net's bar.
     set topc 1
     set botc $interleaved
-    if {$switch && !$interleaved} {
+    if {($switch || [dict get $plan dummy]) && !$interleaved} {
         set topc [dict get $plan input_up]
         set botc [expr {!$topc}]
     }
@@ -203,11 +215,27 @@ proc generate {name device plan} {
         viagate 0 viasrc [expr {$trimmed ? 0 : 100}] viadrn [expr {$trimmed ? 0 : 100}] diffcov 100]]
     load tonsi_core_$name -silent
     ::sky130::${model}_draw $parameters
+    set pmos [string match *pfet* $model]
+    set diffusion [expr {$pmos ? "pdiff" : "ndiff"}]
+
+    # LIFTED DRIVE CONTACT
+    # A dummy's poly contact and its li sit beside the ends of two gate-net strips, so the contact is
+    # stretched up on the bare gate, away from them.
+    if {[dict get $plan dummy] && $dummy_lift > 0} {
+        lassign [selected_box $diffusion -1000 -1000 1000 1000] - diffusion_bottom - diffusion_top
+        if {$topc} {
+            box values [units_of -1000] [units_of [expr {$diffusion_top + 0.105}]] [units_of 1000] [units_of 1000]
+        } else {
+            box values [units_of -1000] [units_of -1000] [units_of 1000] [units_of [expr {$diffusion_bottom - 0.105}]]
+        }
+        select clear
+        select area
+        stretch [expr {$topc ? "n" : "s"}] [units_of $dummy_lift]
+        select clear
+    }
 
     # STRIPS AND GATE ROWS
     # With no bottom gate contacts the generator centres the device on its contacts, not its channel.
-    set pmos [string match *pfet* $model]
-    set diffusion [expr {$pmos ? "pdiff" : "ndiff"}]
     lassign [selected_box $diffusion -1000 -1000 1000 1000] - diffusion_bottom - diffusion_top
     set half [expr {($diffusion_top - $diffusion_bottom) / 2.0}]
     set middle [expr {($diffusion_top + $diffusion_bottom) / 2.0}]
@@ -250,6 +278,16 @@ proc generate {name device plan} {
             box values [units_of [expr {$x - 0.085}]] [units_of [expr {min($inner, $outer)}]] [units_of [expr {$x + 0.085}]] [units_of [expr {max($inner, $outer)}]]
             paint li
 
+            # A listed switch's gate-net strip carries li for the given length from its contact, short of
+            # the input's end. In A and B its drive then couples into the gate about as much as its
+            # dummy's does; in P only the p halves carry it, and the charge they add offsets P's held current.
+            set length [expr {min([dict get $plan gate_li], 2 * $half - $switch_gate_li)}]
+            if {$switch && $net eq [dict get $plan gate_net] && $length > 0} {
+                set reach [expr {$centre - $end * $length}]
+                box values [units_of [expr {$x - 0.085}]] [units_of [expr {min($reach, $centre)}]] [units_of [expr {$x + 0.085}]] [units_of [expr {max($reach, $centre)}]]
+                paint li
+            }
+
             # The metal1 contact sits at the li pad's outer end, to keep the two nets' metal apart on narrow fingers.
             set via [expr {$centre + $end * 0.08}]
             box values [units_of [expr {$x - 0.085}]] [units_of [expr {$via - 0.085}]] [units_of [expr {$x + 0.085}]] [units_of [expr {$via + 0.085}]]
@@ -276,7 +314,7 @@ proc stub {net x y} {
 }
 
 proc draw_device {name device geometry plan cx cy} {
-    global frame stubs spine_stubs gate_net
+    global frame stubs spine_stubs gate_net dummy_bar_gap input_gap drive_shields
     set strips [dict get $geometry strips]
     set fingers [expr {[llength $strips] - 1}]
     set half [dict get $geometry half]
@@ -285,6 +323,19 @@ proc draw_device {name device geometry plan cx cy} {
     set up_y [expr {$top_row + 0.7}]
     set low_contacts [expr {[dict get $geometry interleaved] || [dict get $geometry gate_below]}]
     set down_y [expr {[dict get $geometry gate_below] ? $bottom_row - 0.7 : ($low_contacts ? $bottom_row - 0.45 : $cy + [dict get $geometry column_bottom] - 0.45)}]
+    # A dummy's gate-net bar stands off its poly's end, which it would otherwise face across 0.1 um
+    if {[dict get $plan dummy]} {
+        set up_y [expr {$up_y + $dummy_bar_gap}]
+        set down_y [expr {$down_y - $dummy_bar_gap}]
+    }
+    # A switch's input bar stands off its drive row, with a grounded metal2 line between the two stubs
+    if {[dict get $plan switch]} {
+        if {[dict get $plan input_up]} {
+            set up_y [expr {$up_y + $input_gap}]
+        } else {
+            set down_y [expr {$down_y - $input_gap}]
+        }
+    }
     set strips [lmap x $strips {expr {$cx + $x}}]
     set gate [dict get $device gate]
     set nets [dict get $plan nets]
@@ -338,6 +389,10 @@ proc draw_device {name device geometry plan cx cy} {
             paint_box li [expr {$gx - 0.085}] [expr {$bottom_row - 0.085}] [expr {$gx + 0.085}] [expr {$top_row + 0.085}]
         }
         via_stack $gx $gate_row li m2
+        if {[dict get $plan switch]} {
+            set input_y [expr {[dict get $plan input_up] ? $up_y : $down_y}]
+            lappend drive_shields [list [expr {[lindex $strips 0] - 0.2}] [expr {($gate_row + $input_y) / 2.0}]]
+        }
         if {$gate eq $gate_net} {
             lappend spine_stubs [list $gx $gate_row]
         } else {
@@ -376,12 +431,14 @@ proc tap_row {kind x1 x2 y} {
 # Stacks one column into the cell target. Returns its width, its height and its tracks
 # (net to x, bottom and top) with the ground plate as the net vss.
 proc draw_column {target spec devices} {
-    global frame stubs spine_stubs gate_net device_gap well_gap track_pitch track_width labels
+    global frame stubs spine_stubs gate_net device_gap well_gap track_pitch track_width labels dummy_bar_gap input_gap drive_shields
     set stubs [dict create]
+    set drive_shields {}
     set spine_stubs {}
     set gate_net [dict get $spec gate]
     set memory [dict get $spec memory]
-    set spine_x 0.6
+    # Magic counts fringe out to 8 um, and a spine at 0.6 um coupled about 10 aF into each switch's wiring
+    set spine_x -4.0
     set left_tap_x 1.8
     set device_left 3.0
 
@@ -407,6 +464,7 @@ proc draw_column {target spec devices} {
     set right_edge 0
     set regions {}
     set tap_rows {}
+    set stacked {}
     foreach well {nmos pmos} {
         set region_right 0
         set region_bottom [expr {$cursor - 1.2}]
@@ -425,8 +483,9 @@ proc draw_column {target spec devices} {
                 set cursor [expr {$cursor + 0.6 + $device_gap}]
             }
             set cx [expr {$device_left - [lindex $outline 0]}]
-            set bottom [expr {min([lindex $outline 1], [dict get $geometry column_bottom] - 0.9)}]
+            set bottom [expr {min([lindex $outline 1], [dict get $geometry column_bottom] - 0.9 - ([dict get $plans $name dummy] ? $dummy_bar_gap : 0))}]
             if {[dict get $geometry interleaved] || [dict get $geometry gate_below]} {set bottom [expr {min($bottom, [dict get $geometry bottom_row] - 0.8)}]}
+            if {[dict get $plans $name switch] && ![dict get $plans $name input_up]} {set bottom [expr {$bottom - $input_gap}]}
             set cy [expr {$cursor - $bottom}]
             set cy [expr {round($cy * 200.0) / 200.0}]
             set cx [expr {round($cx * 200.0) / 200.0}]
@@ -434,8 +493,10 @@ proc draw_column {target spec devices} {
             set placement [list child 0 0 parent [units_of [to_core $cx]] [units_of $cy]]
             if {[dict get $frame sign] < 0} {set placement [linsert $placement 0 h]}
             getcell tonsi_core_$name {*}$placement
-            lassign [draw_device $name $device $geometry [dict get $plans $name] $cx $cy] - top right
+            lassign [draw_device $name $device $geometry [dict get $plans $name] $cx $cy] low top right
+            lappend stacked [list $name $well $low $top $right]
             set cursor [expr {$top + $device_gap}]
+            if {[dict exists $spec gap_above $name]} {set cursor [expr {$cursor + [dict get $spec gap_above $name]}]}
             if {$wide} {
                 lappend tap_rows $well [expr {$cursor + 0.3}]
                 set cursor [expr {$cursor + 0.6 + $device_gap}]
@@ -471,6 +532,37 @@ proc draw_column {target spec devices} {
         }
     }
 
+    # DRIVE SHIELDS
+    # Each switch's drive stub and input stub run side by side to the tracks, and a metal2 line between
+    # them, tied to the grounded metal3 strip in front of the tracks, keeps the drive's edge off the input.
+    set shield_end [expr {$right_edge + 3.2}]
+    foreach shield $drive_shields {
+        lassign $shield x y
+        foreach {well y1 y2 right_tap_x} $regions {
+            if {$y > $y1 + 0.5 && $y < $y2 - 0.5} {
+                paint_box m2 $x [expr {$y - 0.15}] $shield_end [expr {$y + 0.15}]
+                via_stack $shield_end $y m2 m3
+            }
+        }
+    }
+
+    # GATE-END SHIELDS
+    # Where the gate-net bars of two switches or dummies face each other, a metal1 line tied to the tap
+    # strip runs between them and past the input strip, whose end would otherwise see the other bar.
+    foreach lower [lrange $stacked 0 end-1] upper [lrange $stacked 1 end] {
+        lassign $lower lower_name lower_well - lower_top lower_right
+        lassign $upper upper_name upper_well upper_low - upper_right
+        if {$lower_well ne $upper_well} continue
+        set lower_plan [dict get $plans $lower_name]
+        set upper_plan [dict get $plans $upper_name]
+        if {!([dict get $lower_plan switch] || [dict get $lower_plan dummy])} continue
+        if {!([dict get $upper_plan switch] || [dict get $upper_plan dummy])} continue
+        if {[dict get $lower_plan facing $gate_net] ne "up" || [dict get $upper_plan facing $gate_net] ne "down"} continue
+        if {$upper_low - $lower_top < 0.16 + 2 * 0.14} continue
+        set y [expr {($lower_top + $upper_low) / 2.0}]
+        paint_box m1 $left_tap_x [expr {$y - 0.08}] [expr {max($lower_right, $upper_right) + 0.3}] [expr {$y + 0.08}]
+    }
+
     # GATE SPINE
     # The memory gate runs on its own metal2 spine on the side away from the tracks, under a grounded
     # metal3 plate and beside the substrate tap.
@@ -481,7 +573,22 @@ proc draw_column {target spec devices} {
     }
     paint_box m2 [expr {$spine_x - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] [expr {$spine_x + 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
     dict set labels $gate_net [list m2 [to_core $spine_x] [tcl::mathfunc::min {*}$ys]]
-    paint_box m3 0 0 [expr {$left_tap_x + 0.3}] $height
+    paint_box m3 [expr {$spine_x - 0.6}] 0 [expr {$left_tap_x + 0.3}] $height
+
+    # SPINE SHIELD
+    # Grounded metal2 between the spine and the devices, cut where the stubs cross and tied to the plate
+    # above, takes the spine's fringe off the switches' input and drive wiring.
+    set shield_x [expr {$spine_x + 0.9}]
+    set crossings [lsort -real $ys]
+    set from [expr {[lindex $crossings 0] - 0.22}]
+    foreach y [concat $crossings [expr {[lindex $crossings end] + 100}]] {
+        set to [expr {min($y - 0.22 - 0.3, $height - 0.6)}]
+        if {$from > 0.6 && $to - $from >= 0.6} {
+            paint_box m2 [expr {$shield_x - 0.22}] $from [expr {$shield_x + 0.22}] $to
+            via_stack $shield_x [expr {($from + $to) / 2.0}] m2 m3
+        }
+        set from [expr {$y + 0.22 + 0.3}]
+    }
 
     # TRACKS
     set tracks [dict create vss_plate [list [expr {($left_tap_x + 0.3) / 2.0}] 0 $height]]

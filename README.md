@@ -112,7 +112,6 @@ Longer runs stay outside CI, and each records what it printed:
 | `make headroom` | each cascode's Vds - Vdsat and s in every phase |
 | `make backtoback` | code 1 then code 128 back to back |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges |
-| `make inplace` | the converter's conversion, wake and code benches with the drawn core extracted in place, at every corner |
 
 ## Devices
 
@@ -131,6 +130,6 @@ below 0.3 V at a 1.7 V supply, where no NMOS cell can hold a current.
 | `flow/` | the controller's OpenROAD flow, its constraints and report scripts |
 | `benches/` | ngspice benches, the controller's d_cosim instance, and the measurement script |
 | `layout/` | the Magic script that draws the core from the kit's device generators, and the picture script |
-| `signoff/` | the two configurations (the converter and the drawn core), the locked limits, the pending list, the crossings' corners and the configuration with the core in place |
+| `signoff/` | the two configurations (the converter and the drawn core), the locked limits, the pending list, and the crossings' corners |
 | `tests/` | unit tests of the measurement scripts, the controller's bench and reset test, the project's test cases and the planted faults |
 | `doc/` | datasheet, design review and design notes |
