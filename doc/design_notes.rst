@@ -606,3 +606,22 @@ drive coupling against its dummy's (A: 21.3 against 19.1 aF). The extracted doub
 signoff/tonsi_core.toml``, capacitance only), and the core grew from 17508 to 20400 um2. The
 balance is a fixed charge, so its spread over process and its effect in slow mode, where the slow
 pairs stay unbalanced (13.2 against 19.3 aF), were not simulated.
+
+The latch's cross-coupled pairs set most of the comparator's spread
+-------------------------------------------------------------------
+
+Scratch runs at tt, fast mode, seeds 1 to 6, with the kit's mismatch switched on for one group of
+the comparator's devices at a time, gave rms shifts of 17.3 nA from the latch's tail,
+cross-coupled pairs, resets and output gates, 13.1 nA from the latch input pair (2.37 mV over
+about 150 kOhm at the stored node), 5.3 nA from the memory, its switches, the input stage and its
+mirrors, and 4.5 nA from the sampling gates, against 28.3 nA with every group on. The
+cross-coupled pairs at 1/0.15 um reach the input through an input pair on a 5 uA tail. At 2/0.3 um
+the latch group alone moved the threshold by +7.8, 0 and -7.8 nA for seeds 1 to 3 (+30.9, +15.4
+and -23.5 before), and the latch decides 6.8 ns after the strobe at tt and 10.2 ns at ss_cold,
+against 34 ns to the register. At 4/0.5 um it took 11.1 ns and was not kept.
+
+A larger latch input pair loads the stored node through the sampling gates, and the node has not
+recovered from the step at the start of phase 1 by the strobe: 6/1 um moved the tt threshold to
+-21.0 nA and 8/1 um by about -30 nA, and neither was kept. In slow mode the input pair now carries
+most of the spread (2.37 mV over 487 kOhm, about 4.9 nA of 6.55 nA sigma), so the slow row needs
+gain ahead of the latch.
