@@ -158,12 +158,12 @@ Review after the first cut
      - blocking
      - The comparator stores its own zero in a small NMOS current memory while it is off S, on
        P's gate lines, and a latch compares the live node with the stored level at the strobe.
-       At 3 sigma about the mean it spans -90.9 to +73.2 nA fast and -21.1 to +27.1 nA slow
-       (``signoff sim`` of the comparator bench, 30 samples at tt, schematic), still outside 75
-       and 20 nA.
+       The latch's cross-coupled pairs then grew to 2/0.3 um. At 3 sigma about the mean it
+       spans -74.6 to +57.2 nA fast and -16.4 to +22.8 nA slow (``signoff sim`` of the
+       comparator bench, 30 samples at tt, schematic), inside 75 nA and still outside 20 nA.
      - ``comparator_mismatch_fast`` and ``comparator_mismatch_slow`` on the signed threshold;
-       ``comparator_threshold_fast`` and ``comparator_threshold_slow`` at every corner. Both
-       mismatch rows are listed with their attempts.
+       ``comparator_threshold_fast`` and ``comparator_threshold_slow`` at every corner. The slow
+       mismatch row is listed with its attempts.
    * - S2
      - A high-impedance comparator input that lets S float: S starts phase 1 at P's sampling
        level, and 0.2 pF times that step is about 100 fC against 2 fC a half LSB.
@@ -186,14 +186,16 @@ Review after the first cut
      - Coupling from S into the memory gates costs gm/Cg times the charge, in every cell in
        the same direction.
      - serious
-     - The drawn core was extracted and its couplings were cut down by shields and by turning
-       each switch's contacts away from the gate net: from 117 and 275 aF to 46 and 87 aF
-       from the inputs (Magic extractions of the built core), and the extracted doubling error
-       from 362 to 491 nA to 68.5 to 108.6 nA (``signoff run signoff/tonsi_core.toml``). The
-       schematic meets 80 nA at every corner, 15.5 to 60.0 nA (``signoff run
-       signoff/tonsi.toml``).
-     - ``doubling_extracted`` and ``coupling`` in ``signoff/tonsi_core.toml``; the miss at
-       ss_cold is listed.
+     - The drawn core was extracted and its couplings were cut down by shields, by turning
+       each switch's contacts away from the gate net and by moving the gate spine out behind
+       grounded metal2: from 117 and 275 aF to 24.5 and 36.8 aF from the inputs (Magic
+       extractions of the built core). Strips of local interconnect balance each switch's drive
+       coupling against its dummy's. The extracted doubling error is 35.0, 53.9 and 65.3 nA at
+       tt, ss_cold and ff_hot against 362 to 491 nA for the first drawing (``signoff run
+       signoff/tonsi_core.toml``), and the converter's configuration simulates the extracted
+       core in every bench.
+     - ``doubling_extracted`` and ``coupling`` in ``signoff/tonsi_core.toml``, and every row of
+       ``signoff/tonsi.toml`` with the core in place; the coupling row's miss is listed.
    * - S5
      - Code inputs drifted off their centres through the 10 MOhm shunt, and the ideal code used
        the nominal reference.
@@ -211,7 +213,7 @@ Review after the first cut
        falling edge of phase 1, where only the idle gates of A and B open, off S, and falls at
        the falling edge of phase 2, while the comparator's input switch is open (the RTL read
        against the rule).
-     - ``controller_nonoverlap`` on the RTL, not built yet.
+     - ``controller_nonoverlap`` on the RTL, and ``make routed-sim`` on the routed netlist.
    * - S7
      - At ss_cold in phase 1 S rose to 0.815 V while P held 101 uA, and P's cascode sat 0.13 V
        out of saturation.
@@ -226,5 +228,10 @@ Review after the first cut
      - Benches share no results, so the rtl bench cannot read the flow's SDF, and the
        power-down figure leaves the controller out.
      - serious
-     - Planned with the controller's bench, flow and synthesised netlist.
-     - Not built yet.
+     - The rtl bench runs the controller's bench around the model in Icarus, the flow bench
+       prints slack and violations, ``make routed-sim`` runs the routed netlist with its SDF
+       outside CI, and the powerdown bench takes the controller as kit transistors from the
+       netlist that the build synthesises.
+     - ``controller_bench``, ``controller_nonoverlap``, ``controller_reset``,
+       ``controller_setup``, ``controller_hold``, ``controller_route`` and
+       ``powerdown_current``.

@@ -36,18 +36,16 @@ def doubling_points(folder):
     return points
 
 
-def plot_doubling(converter, core, target):
+def plot_doubling(core, target):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, colour in zip(CORNERS, ["C0", "C1", "C2"]):
-        for root, bench, style, netlist in ((converter, "doubling", "-o", "schematic"),
-                                            (core, "doubling", "--s", "extracted")):
-            matches = [name for name in os.listdir(os.path.join(root, bench))
-                       if re.fullmatch(rf"{corner}_mode_1(\.0)?", name)]
-            if len(matches) != 1:
-                raise FileNotFoundError(f"no single {bench} run at {corner} under {root}")
-            points = doubling_points(os.path.join(root, bench, matches[0]))
-            axis.plot([x for x, _ in points], [y for _, y in points], style, color=colour,
-                      label=f"{corner}, {netlist}")
+        matches = [name for name in os.listdir(os.path.join(core, "doubling"))
+                   if re.fullmatch(rf"{corner}_mode_1(\.0)?", name)]
+        if len(matches) != 1:
+            raise FileNotFoundError(f"no single doubling run at {corner} under {core}")
+        points = doubling_points(os.path.join(core, "doubling", matches[0]))
+        axis.plot([x for x, _ in points], [y for _, y in points], "-o", color=colour,
+                  label=f"{corner}, extracted core")
     axis.axhline(80, color="grey", linewidth=0.8)
     axis.axhline(-80, color="grey", linewidth=0.8)
     axis.set_xlabel("Iin (uA)")
@@ -104,7 +102,7 @@ def main(arguments):
         return 2
     converter, core = arguments[1:]
     here = os.path.dirname(os.path.abspath(__file__))
-    plot_doubling(converter, core, os.path.join(here, "doubling_error.png"))
+    plot_doubling(core, os.path.join(here, "doubling_error.png"))
     plot_ramp(converter, os.path.join(here, "model_transfer.png"))
     return 0
 
