@@ -119,7 +119,7 @@ xsteering s inputa inputb inputp ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 sa sa_b
 
 * reltol 1e-4: the default leaves tens of nanoamperes of numerical error in the held currents; at
 * tt fast 1e-4 stays within 3.2 nA of the doubling bench (1e-5) and takes 59 CPU seconds against 77
-.options reltol=1e-4 klu
+.options reltol=1e-4
 .tran {tclk/1000} {25*tclk} 0 {tclk/100}
 .save i(vmeter) i(vload)
 

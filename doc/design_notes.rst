@@ -543,6 +543,9 @@ time points that the figures did not need:
 - The KLU solver cut that conversion to 56 s, but it needed true gmin stepping for the
   power-down operating point, and the codes bench rejects such a run. The converter decks keep the
   default solver; the comparator, doubling, settling, regulation and mirror decks use KLU. The
+  model's lean doubling deck used it too until the first whole run with the core in place, where
+  it needed true gmin stepping at ss_cold in slow mode and voided eight codes runs and a ramp
+  run; it keeps the default solver. The
   comparator bench read the same thresholds (76 against 46 CPU s); the doubling bench moved its
   points by at most 0.3 nA (136 against 111 s). Gear integration (133 s) and ``trtol=30`` (80 s)
   moved the doubling points by up to 2.2 nA and were not kept.
@@ -625,3 +628,14 @@ recovered from the step at the start of phase 1 by the strobe: 6/1 um moved the 
 -21.0 nA and 8/1 um by about -30 nA, and neither was kept. In slow mode the input pair now carries
 most of the spread (2.37 mV over 487 kOhm, about 4.9 nA of 6.55 nA sigma), so the slow row needs
 gain ahead of the latch.
+
+A planted fault that the layout script refuses
+----------------------------------------------
+
+With the core in place, a fault in the core's schematic reaches the benches only through the
+layout script, which draws the core from that schematic. The first circuit fault aimed at the
+model, B's fast dummy wired to its switch's own drive line, left the port gbf_b without a device,
+and the script stopped with "the net gbf_b has no metal to carry its label", so the fault could
+not be simulated. It is replaced by B's fast dummy drawn at a quarter of its switch, which the
+kit draws and which leaves half of the switch's charge on B's gate.
+
