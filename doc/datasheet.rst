@@ -35,10 +35,10 @@ in between.
 
 The supply is 1.7 to 1.9 V and the temperature range is -40 to 85 C. Errors are untrimmed and
 the gain error against IREF counts. Every figure in this sheet names the run that made it and
-says where it comes from: the schematic (every block as transistors with junction areas and
-estimated wire loads, the controller in the loop through d_cosim), the extracted core (the
-drawn memory core, capacitance only), or the real-number model with the parameters that block
-runs at the same corner gave it.
+says where it comes from: the transistors (every block as a schematic with junction areas and
+estimated wire loads, the drawn memory core extracted with capacitance only and simulated in
+place, the controller in the loop through d_cosim), a block's schematic alone, or the
+real-number model with the parameters that block runs at the same corner gave it.
 
 Pins
 ----
@@ -172,10 +172,12 @@ Results
 
 The tables below hold every row of the specification and the project's own rows at every
 corner, from the whole ``signoff run`` of both configurations in a clean-clone ``.ci/run``
-(commit 8b8fa4a; 3688 s for the converter, 176 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
+(commit ee22c4b; 2600 s for the converter, 144 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
 85 C). A row's figure at a corner is its worst over the row's codes. Rows under mismatch are
-taken at tt over fixed seeds. The whole converter simulates the core's schematic; the drawn core
-is judged alone in its own configuration, extracted with capacitance only. The tables are
+taken at tt over fixed seeds. Every bench that holds the memory core simulates the drawn core
+extracted with capacitance only; signoff still prints those rows as schematic, so the tables
+name the netlist from the run folders. The drawn core is also judged alone in its own
+configuration. The tables are
 written by ``doc/tables.py`` from that run's ``values.csv`` files, and the plots below by
 ``doc/plots.py`` from the same run's folders (the ramp's first noise seed at tt, and the
 doubling bench's five points at each corner).
@@ -194,15 +196,17 @@ and in the model with that corner's parameters, and the ``ramp`` bench runs the 
 full ramp at 64 steps an LSB with sampled noise.
 
 The model agrees with the transistors within 1 LSB on the eight conversions at every corner in
-both modes (``model_agreement`` above). They differ by one code at code 1 at tt and at ff_hot
-in fast mode, where the transistors read one above the ideal code and the model reads the ideal
-code, and at codes 1, 128 and 191 in slow mode at ff_hot, where the transistors miss by 2 LSB and
-the model by 1. Over the full ramp with sampled noise the
+both modes (``model_agreement`` above). They differ by one code at code 1 at tt in both modes
+and at code 191 at tt in slow mode, where the transistors read one above the ideal code and the
+model reads the ideal code, at codes 37 at tt and 37, 63 and 64 at ff_hot in fast mode, where the
+transistors read one below, and at codes 127 and 128 in slow mode at ff_hot, where the
+transistors miss by 2 LSB and the model by 1. Over the full ramp with sampled noise the
 model's INL and DNL are in the ``model_inl`` and ``model_dnl`` rows. Longer records at tt,
 outside CI: ``make ramp-seeds`` (16 steps an LSB, 20 noise seeds pooled) gave INL 0.109 LSB and
 lowest DNL -0.134 LSB fast, and 0.118 and -0.118 LSB slow; ``make ramp-fine`` (256 steps an LSB)
-gave 0.165 and -0.140 LSB slow. The worst corner is ff_hot in slow mode, where the slow doubling
-error of -20 to -65 nA (against 22 nA a stage in the slow budget) sets the INL.
+gave 0.165 and -0.140 LSB slow; these records come from the core's schematic and were not run
+again with the core in place. The worst corner is ff_hot in slow mode (0.98 LSB), where the slow
+doubling error of -20 to -65 nA (against 22 nA a stage in the slow budget) sets the INL.
 
 .. image:: model_transfer.png
    :alt: transfer, INL and DNL of the model at tt in both modes
@@ -211,17 +215,20 @@ Doubling error
 --------------
 
 The doubling error is the difference between the current that cells A and B sampled and the
-current that cell P gives back, over 0 to 40 uA in fast mode. The schematic holds it within
-the 80 nA row at every corner. The drawn core adds an offset of its own from the layout's
-coupling into the memory gates, which the coupling row prints, and misses the row at ss_cold.
+current that cell P gives back, over 0 to 40 uA in fast mode. The drawn core, extracted, holds
+it within the 80 nA row at every corner: at most 30.4 nA at tt, 54.1 nA at ss_cold and
+65.3 nA at ff_hot. The layout's coupling into the memory gates, which the coupling row prints,
+is balanced between each switch and its dummy rather than removed, so the error keeps the sign
+of the core's own capacitance at ff_hot (+52.7 nA at 0 uA) and at ss_cold (-28.1 nA at 0 uA).
 
 .. image:: doubling_error.png
-   :alt: doubling error against input, schematic and extracted core
+   :alt: doubling error against input, extracted core
 
 Mismatch
 --------
 
-Every mismatch figure is taken at tt over fixed seeds, on the schematic. The gain error against
+Every mismatch figure is taken at tt over fixed seeds, with the core extracted in place where a
+bench holds it. The gain error against
 IREF comes from the two mirror ratios, and its mean and 3 sigma are the ``gain_error_mean`` and
 ``gain_error_spread`` rows (30 samples). The input mirror's ratio spread dominates it: about
 2.9 % at 3 sigma fast and 5.6 % slow, so at code 254 the gain alone spreads a conversion by
@@ -236,9 +243,9 @@ Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient. The sampled
 noise of each cell is therefore an estimate from ``.noise``: the memory gate's voltage noise
-integrated over the sampling bandwidth, times the memory's gm. The estimate is about 70 nA rms for cells A and B and 128 nA for
-P in fast mode and 26, 26 and 47 nA in slow mode at tt (``noise`` bench and the model's block
-runs, schematic), against the 20 nA of the stretch row. The model carries these figures into
+integrated over the sampling bandwidth, times the memory's gm. The estimate is about 68 nA rms for cells A and B and 124 nA for
+P in fast mode and 25, 25 and 45 nA in slow mode at tt (``noise`` bench, core extracted), against
+the 20 nA of the stretch row. The model carries these figures into
 every sample of its ramp.
 
 Power
@@ -255,7 +262,10 @@ Drawn core
 
 The core (cells A, B and P with their gate switches and dummies) is drawn in Magic from the
 kit's device generators by ``make layout``. A and B are mirror images about the vertical axis
-with P between them. It is DRC and LVS clean, and its area is 17508 um2 (``signoff run signoff/tonsi_core.toml``, same run).
+with P between them. The gate nets run behind grounded metal2 and metal1 shields, and strips of
+local interconnect along the gate-net strips of A's and B's fast switches and of P's PMOS halves
+balance each switch's drive coupling against its dummy's. It is DRC and LVS clean, and its area
+is 20400 um2 (``signoff run signoff/tonsi_core.toml``, same run).
 
 .. image:: tonsi_core_layout.png
    :alt: layout of the memory core
@@ -265,10 +275,11 @@ Not met
 
 Every row that is not met is listed with its best figure and the attempts behind it in
 ``signoff/pending``. In short, from the run above: slow-mode conversions at ff_hot miss by
-2 LSB at codes 1, 128 and 191 (limit 1.5), where the slow doubling error is about three times
-its budget; the doubling error under mismatch is 173.7 nA at 3 sigma (limit 120); the input
-mirror's ratio spreads by 2.9 % fast and 5.6 % slow at 3 sigma and sets the code-254 mismatch
-rows; the comparator's threshold spreads to -87.5 and +70.7 nA fast and -20.8 and +27.2 nA
-slow (limits 75 and 20); and the drawn core misses its doubling row at ss_cold (108.5 nA) and
-its coupling row (91 to 128 nA against 30). The whole converter's benches still simulate the
-core's schematic, not the extracted core.
+2 LSB at codes 127, 128 and 191 (limit 1.5), where the slow doubling error and the reference
+mirror's compliance at a low summing node both raise the residue; the first conversion after
+release reads code 8 as 6 at ff_hot (limit 1 LSB), since the extracted core gives back about
+50 nA less than it sampled at small currents there; the doubling error under mismatch spans
+-50.8 to +150.6 nA at 3 sigma (limit 120); the input mirror's ratio spreads by 2.9 % fast and
+5.6 % slow at 3 sigma and sets the code-254 mismatch rows; the comparator's threshold spreads
+to -16.4 and +22.8 nA slow (limit 20; -74.6 and +57.2 nA fast, inside 75); and the drawn core's
+coupling row reads 43.9 to 60.6 nA against 30.

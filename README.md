@@ -36,44 +36,44 @@ sampled, so the doubling does not depend on cell matching.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in a clean-clone
-`.ci/run` of commit 8b8fa4a, and says whether it is from the schematic (every block as
-transistors with junction areas and estimated wire loads, the controller in the loop through
-d_cosim), the extracted core (the drawn core from `make layout`, capacitance only, in
-`signoff/tonsi_core.toml`) or the model. The whole converter still simulates the core's
-schematic, because the extracted core misses its doubling row at ss_cold. Corners are tt,
-ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). `doc/datasheet.rst` has every row at
-every corner.
+`.ci/run` of commit ee22c4b, and says where it comes from: the transistors with the core in
+place (every block a schematic with junction areas and estimated wire loads, the drawn memory
+core from `make layout` extracted with capacitance only, the controller in the loop through
+d_cosim), a block's schematic alone, the drawn core alone (`signoff/tonsi_core.toml`), or the
+model. signoff prints every row of the converter as schematic; the run folders show the core
+extracted. Corners are tt, ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C).
+`doc/datasheet.rst` has every row at every corner.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| Mid-scale conversion, fast mode | 1 LSB | 0 LSB at every corner | schematic | met |
-| Eight code centres, fast mode | 1 LSB | at most 1 LSB | schematic | met |
-| Eight code centres, slow mode | 1.5 LSB | 2 LSB at ff_hot, codes 1, 128, 191 | schematic | missed |
-| First conversion 1 us after release, codes 128 and 254 | 1 LSB | 0 LSB | schematic | met |
-| Supply power, mid-scale, fast / slow mode | 1.0 / 0.25 mW | 0.639 / 0.172 mW at tt | schematic | met |
-| Power-down current, controller as kit transistors | 2 uA | 0.804 uA at ff_hot | schematic | met |
-| Doubling error, 0 to 40 uA, fast mode | 80 nA | 15.5, 24.4 and 60.0 nA at tt, ss_cold, ff_hot | schematic | met |
-| The same on the drawn core | 80 nA | 68.7, 108.5 and 74.4 nA | extracted | missed at ss_cold |
-| Coupling into the memory gates | 30 nA | 91.5 to 127.6 nA | extracted | missed |
-| Doubling error under mismatch, 3 sigma of 30 | 120 nA | 173.7 nA at tt | schematic | missed |
-| Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -87.5 to +70.7 nA fast, -20.8 to +27.2 nA slow | schematic | missed |
+| Mid-scale conversion, fast mode | 1 LSB | 0 LSB at every corner | core extracted | met |
+| Eight code centres, fast mode | 1 LSB | at most 1 LSB | core extracted | met |
+| Eight code centres, slow mode | 1.5 LSB | 2 LSB at ff_hot, codes 127, 128, 191 | core extracted | missed |
+| First conversion 1 us after release, codes 128 and 254 | 1 LSB | 0 LSB | core extracted | met |
+| The same at codes 3 and 8 (own row) | 1 LSB | 2 LSB at ff_hot, code 8 | core extracted | missed |
+| Supply power, mid-scale, fast / slow mode | 1.0 / 0.25 mW | 0.636 / 0.172 mW at tt | core extracted | met |
+| Power-down current, controller as kit transistors | 2 uA | 0.806 uA at ff_hot | core extracted | met |
+| Doubling error, 0 to 40 uA, fast mode, core in place | 80 nA | 30.4, 54.1 and 65.3 nA at tt, ss_cold, ff_hot | core extracted | met |
+| The same on the drawn core alone | 80 nA | 30.4, 54.1 and 65.3 nA | extracted | met |
+| Coupling into the memory gates | 30 nA | 43.9 to 60.6 nA | extracted | missed |
+| Doubling error under mismatch, 3 sigma of 30 | 120 nA | -50.8 to +150.6 nA at tt | core extracted | missed |
+| Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -74.6 to +57.2 nA fast, -16.4 to +22.8 nA slow | schematic | met fast, missed slow |
 | Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.90 % fast, 5.56 % slow | schematic | missed |
-| Model INL over a full ramp with sampled noise | 1 LSB | 0.80 LSB at ff_hot, slow mode | model | met |
-| Model DNL | above -0.99 LSB | -0.47 LSB at ff_hot, slow mode | model | met |
-| Model against transistors, eight codes | 1 LSB | at most 1 LSB | model, schematic | met |
+| Model INL over a full ramp with sampled noise | 1 LSB | 0.98 LSB at ff_hot, slow mode | model | met |
+| Model DNL | above -0.99 LSB | -0.50 LSB at ff_hot, slow mode | model | met |
+| Model against transistors, eight codes | 1 LSB | at most 1 LSB | model, core extracted | met |
 | Controller bench, non-overlap, reset unknowns | 0 / 2 ns / 0 | 0 / 28.125 ns / 0 | RTL | met |
 | Controller setup and hold slack, slow and fast, 5 % derate | 0 ns | 7.679 and 0.190 ns | routed | met |
 | Controller route and antenna violations | 0 | 0 | routed | met |
 
-The sampled noise is an estimate from `.noise` (gate-voltage noise times gm): 128 nA rms for P
+The sampled noise is an estimate from `.noise` (gate-voltage noise times gm): 124 nA rms for P
 at tt in fast mode, against the 20 nA of a stretch row. The three planted faults of the
-converter (a full-size dummy, a dummy on its switch's own drive line, gate enables registered
-instead of latched) and the core's layout fault were each caught in that run. The routed
-controller with its SDF (`make routed-sim`, outside CI) gave no failure and at least 28.16 ns of
-non-overlap at both corners in a private copy of the flow run. The whole `.ci/run` took about
-70 minutes on 8 cores (3688 s for `signoff/tonsi.toml`, 176 s for `signoff/tonsi_core.toml`),
-against an aim of 30, and ended SIGNOFF OPEN for both configurations with every miss on the
-pending list.
+converter (a full-size dummy, a quarter-size dummy, gate enables registered instead of latched)
+and the core's layout fault were each caught in that run. The routed controller with its SDF
+(`make routed-sim`, outside CI) gave no failure and at least 28.16 ns of non-overlap at both
+corners in a private copy of the flow run. The whole `.ci/run` took about 48 minutes on 8 cores
+(2600 s for `signoff/tonsi.toml`, 144 s for `signoff/tonsi_core.toml`), against an aim of 30,
+and ended SIGNOFF OPEN for both configurations with every miss on the pending list.
 
 ## Getting started
 
