@@ -146,8 +146,8 @@ All times are in CLK periods (62.5 ns fast, 250 ns slow) and count from rising C
      - one period later; DATA holds until the next conversion writes it
    * - Back-to-back conversions
      - START held high gives one conversion every 32 periods (2.0 us fast, 8 us slow); code 1
-       then code 128 read 2 and 128 against ideal codes of 1 and 128 (``make backtoback
-       CORNER=tt``, schematic, inputs at 0.53 and 0.50 of their LSB)
+       then code 128 read 1 and 128 against ideal codes of 1 and 128 (``make backtoback
+       CORNER=tt`` of commit b74dabe, core extracted, inputs at 0.53 and 0.50 of their LSB)
    * - Wake
      - a conversion started 1 us after PD falls is within its rows (wake rows below)
 
