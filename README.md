@@ -72,8 +72,9 @@ converter (a full-size dummy, a quarter-size dummy, gate enables registered inst
 and the core's layout fault were each caught in that run. The routed controller with its SDF
 (`make routed-sim`, outside CI) gave no failure and at least 28.16 ns of non-overlap at both
 corners in a private copy of the flow run. The whole `.ci/run` took about 48 minutes on 8 cores
-(2600 s for `signoff/tonsi.toml`, 144 s for `signoff/tonsi_core.toml`), against an aim of 30,
-and ended SIGNOFF OPEN for both configurations with every miss on the pending list.
+(2600 s for `signoff/tonsi.toml`, 144 s for `signoff/tonsi_core.toml`), and 42 minutes in a
+second clean clone of commit b74dabe on a quieter machine, against an aim of 30; both ended
+SIGNOFF OPEN for both configurations with every miss on the pending list.
 
 ## Getting started
 
