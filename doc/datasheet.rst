@@ -205,7 +205,8 @@ model's INL and DNL are in the ``model_inl`` and ``model_dnl`` rows. Longer reco
 outside CI: ``make ramp-seeds`` (16 steps an LSB, 20 noise seeds pooled) gave INL 0.109 LSB and
 lowest DNL -0.134 LSB fast, and 0.118 and -0.118 LSB slow; ``make ramp-fine`` (256 steps an LSB)
 gave 0.165 and -0.140 LSB slow; these records come from the core's schematic and were not run
-again with the core in place. The worst corner is ff_hot in slow mode (0.98 LSB), where the slow
+again with the core in place. The worst corner is ff_hot in slow mode (0.98 LSB in the run of
+ee22c4b, model), where the slow
 doubling error of -20 to -65 nA (against 22 nA a stage in the slow budget) sets the INL.
 
 .. image:: model_transfer.png
@@ -217,7 +218,7 @@ Doubling error
 The doubling error is the difference between the current that cells A and B sampled and the
 current that cell P gives back, over 0 to 40 uA in fast mode. The drawn core, extracted, holds
 it within the 80 nA row at every corner: at most 30.4 nA at tt, 54.1 nA at ss_cold and
-65.3 nA at ff_hot. The layout's coupling into the memory gates, which the coupling row prints,
+65.3 nA at ff_hot (the run of ee22c4b above, core extracted). The layout's coupling into the memory gates, which the coupling row prints,
 is balanced between each switch and its dummy rather than removed, so the error keeps the sign
 of the core's own capacitance at ff_hot (+52.7 nA at 0 uA) and at ss_cold (-28.1 nA at 0 uA).
 
@@ -244,7 +245,8 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in transient. The sampled
 noise of each cell is therefore an estimate from ``.noise``: the memory gate's voltage noise
 integrated over the sampling bandwidth, times the memory's gm. The estimate is about 68 nA rms for cells A and B and 124 nA for
-P in fast mode and 25, 25 and 45 nA in slow mode at tt (``noise`` bench, core extracted), against
+P in fast mode and 25, 25 and 45 nA in slow mode at tt (``noise`` bench in the run of ee22c4b,
+core extracted), against
 the 20 nA of the stretch row. The model carries these figures into
 every sample of its ramp.
 
