@@ -206,8 +206,8 @@ outside CI: ``make ramp-seeds`` (16 steps an LSB, 20 noise seeds pooled) gave IN
 lowest DNL -0.134 LSB fast, and 0.118 and -0.118 LSB slow; ``make ramp-fine`` (256 steps an LSB)
 gave 0.165 and -0.140 LSB slow; these records come from the core's schematic and were not run
 again with the core in place. The worst corner is ff_hot in slow mode (0.98 LSB in the run of
-ee22c4b, model), where the slow
-doubling error of -20 to -65 nA (against 22 nA a stage in the slow budget) sets the INL.
+ee22c4b, model), where the slow doubling error of -20 to -65 nA (``make doubling-slow`` of 715ba54,
+core schematic; against 22 nA a stage in the slow budget) sets the INL.
 
 .. image:: model_transfer.png
    :alt: transfer, INL and DNL of the model at tt in both modes
