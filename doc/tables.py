@@ -47,9 +47,9 @@ def read_values(path):
 
 def core_extracted(bench_folder):
     """Whether every run of a bench simulated the drawn core as extracted; None if it has no cells."""
-    cells = sorted(glob.glob(os.path.join(bench_folder, "*", "cells.spice")))
     if not os.path.isdir(bench_folder):
         raise FileNotFoundError(f"no run folder {bench_folder}")
+    cells = sorted(glob.glob(os.path.join(bench_folder, "*", "cells.spice")))
     if not cells:
         return None
     found = []
