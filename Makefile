@@ -10,7 +10,7 @@ TEMP ?= 27
 MODE ?= 1
 SEQUENCE := build/sequence-$(PROCESS)-$(VDD)-$(TEMP)-$(MODE)
 
-.PHONY: cosim lint synth sequence test clean backtoback layout picture doubling-slow
+.PHONY: cosim lint synth sequence test convert clean backtoback layout picture plots doubling-slow
 
 cosim: $(COSIM)
 
@@ -51,8 +51,12 @@ sequence: $(COSIM)
 	@sed -n '/^SEQUENCE FIGURES/,$$p' $(SEQUENCE)/sequence.log
 
 # every test that CI runs: unit tests, lint, signoff run on each configuration
-test: $(COSIM)
+test: $(COSIM) layout controller-netlist
 	bash tests/run.sh
+
+# one mid-scale conversion, fast mode, typical corner
+convert: $(COSIM) layout
+	signoff sim signoff/tonsi.toml convert --corner tt --samples 0 --at mode=1
 
 # code 1 then code 128 back to back at one corner, for example make backtoback CORNER=ff_hot
 CORNER ?= tt
@@ -72,6 +76,19 @@ build/gds/tonsi_core.gds: layout/tonsi_core.tcl cells/tonsi_core.spice
 # the picture of the core in doc/
 picture: build/gds/tonsi_core.gds
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd gds=build/gds/tonsi_core.gds -rd png=doc/tonsi_core_layout.png -r layout/picture.py
+
+# The datasheet's plots, redrawn from the run folders of a whole signoff run of each configuration.
+# matplotlib goes into a virtual environment of its own under build/.
+PLOTS_PYTHON := build/plots-venv/bin/python3
+CONVERTER_RUN ?= build/signoff/tonsi/spec
+CORE_RUN ?= build/signoff/tonsi_core/spec
+
+$(PLOTS_PYTHON):
+	python3 -m venv build/plots-venv
+	build/plots-venv/bin/pip install -q matplotlib
+
+plots: $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) doc/plots.py $(CONVERTER_RUN) $(CORE_RUN)
 
 clean:
 	rm -rf build
@@ -105,6 +122,19 @@ headroom: $(COSIM)
 	} > $(HEADROOM)/run.sp
 	cd $(HEADROOM) && ngspice -b run.sp > run.log 2>&1 || { tail -n 40 run.log; exit 1; }
 	python3 benches/headroom.py $(HEADROOM)
+
+# Transistor conversions at the sweep's codes beside the model's, both modes, ff_hot and ss_cold, core
+# extracted in place, outside CI. doc/code_sweep.rst records the result, misses included.
+SWEEP_CORNERS ?= ff_hot,ss_cold
+SWEEP_JOBS ?= 8
+SWEEP_RUN ?= make sweep of commit $(shell git rev-parse --short HEAD)
+
+.PHONY: sweep
+sweep: $(COSIM) layout
+	signoff sim signoff/tonsi.toml sweep --corner $(SWEEP_CORNERS) --samples 0 --at mode=0,1 --at part=0,1,2,3 \
+	  -j $(SWEEP_JOBS) --out build/signoff/sweep > build/sweep.log 2>&1; status=$$?; cat build/sweep.log; \
+	  if python3 doc/sweep_table.py "$(SWEEP_RUN)" build/signoff/sweep/spec/sweep > build/code_sweep.rst; \
+	  then mv build/code_sweep.rst doc/code_sweep.rst; else status=1; fi; exit $$status
 
 # slow-mode doubling error, 0 to 10 uA, a stretch record outside CI
 doubling-slow:

@@ -9,6 +9,22 @@ import model
 from measures import MeasureError, number
 
 
+def convert(folder, header, netlist, mode, code, name="run"):
+    """One transistor conversion at the centre of a code: (figures, input current, reference current)."""
+    values = model.simulate(folder, name, os.path.join(model.BENCHES, "codes.sp"), header, netlist,
+                            {"mode": mode, "code": code})
+    return conversion.evaluate(values), number(values, "iin_pin"), number(values, "iref_pin")
+
+
+def quiet_parameters(folder, parameters, points, mode):
+    """The parameter file of a model without noise, since noise is absent on transistors."""
+    quiet = parameters | {"noise_a": 0.0, "noise_b": 0.0, "noise_p": 0.0}
+    path = os.path.join(folder, "parameters.txt")
+    with open(path, "w") as target:
+        target.write(model.parameter_lines(quiet, points, mode))
+    return path
+
+
 def main():
     try:
         folder, header, netlist, mode = model.signoff_run()
@@ -20,9 +36,7 @@ def main():
         model.compile_model(folder)
 
         # TRANSISTORS
-        values = model.simulate(folder, "run", os.path.join(model.BENCHES, "codes.sp"), header, netlist,
-                                {"mode": mode, "code": int(code)})
-        figures = conversion.evaluate(values)
+        figures, input_current, reference = convert(folder, header, netlist, mode, int(code))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         fault = conversion.off_centre(figures)
@@ -33,18 +47,10 @@ def main():
             # the mismatch rows read the transistors alone
             model.print_cpu(["run"])
             return 0
-        input_current = number(values, "iin_pin")
-        reference = number(values, "iref_pin")
 
-        # BLOCK RUNS
+        # BLOCK RUNS AND MODEL
         parameters, points = model.block_runs(folder, header, netlist, mode)
-
-        # MODEL
-        # noise is absent on transistors, so the model converts without it here
-        quiet = parameters | {"noise_a": 0.0, "noise_b": 0.0, "noise_p": 0.0}
-        parameter_file = os.path.join(folder, "parameters.txt")
-        with open(parameter_file, "w") as target:
-            target.write(model.parameter_lines(quiet, points, mode))
+        parameter_file = quiet_parameters(folder, parameters, points, mode)
         model_code = model.model_codes(folder, [input_current], mode, reference, parameter_file)[0]
     except (OSError, MeasureError, model.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

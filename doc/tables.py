@@ -62,8 +62,8 @@ def core_extracted(bench_folder):
 
 
 def netlist_labels(rows, values, spec_folder):
-    """signoff prints every row of a models configuration as schematic, even with the core in place,
-    so the label comes from the run folders' netlists."""
+    """signoff labels a run schematic while any block in it is a schematic, so whether the drawn
+    core was simulated extracted comes from the run folders' netlists."""
     for value in values:
         if value["netlist"] != "schematic":
             continue

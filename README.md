@@ -89,7 +89,7 @@ off. Rows not met yet are listed in `signoff/pending`.
 Convert one current (code 128, fast mode, typical corner) and print the code:
 
 ```
-make cosim && signoff sim signoff/tonsi.toml convert --corner tt --at mode=1
+make convert
 ```
 
 Run every test, as CI does:
@@ -98,8 +98,9 @@ Run every test, as CI does:
 make test
 ```
 
-`.ci/run` does the same on a clean clone after checking the tools and building the
-controller's d_cosim library, the drawn core and the synthesised controller from source.
+Both build what they need first (the controller's d_cosim library, the drawn core and, for
+the tests, the synthesised controller). `.ci/run` checks the tools, builds the same from
+source and runs `make test`.
 
 Longer runs stay outside CI, and each records what it printed:
 
@@ -113,6 +114,7 @@ Longer runs stay outside CI, and each records what it printed:
 | `make headroom` | each cascode's Vds - Vdsat and s in every phase |
 | `make backtoback` | code 1 then code 128 back to back |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges |
+| `make plots` | the datasheet's plots from the run folders of a whole run (installs matplotlib in build/) |
 
 ## Devices
 
