@@ -11,6 +11,9 @@ xdiodeinc1 inc1 inc1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.3
 xdiodeinc2 inc2 inc2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdiodeinc3 inc3 inc3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdiodeinc4 inc4 inc4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* S rises by up to 0.9 V into phase 4 and kicks inc1 through the bias sources of A and B, so they
+* source too much while P samples; about 0.5 pF to vdd holds the line
+xholdinc1 vdd inc1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16   ; the sources' own type, so it takes charge only past their threshold after power-down
 cipc1 ipc1 vss 10f   ; wire estimate
 cipc2 ipc2 vss 10f   ; wire estimate
 cipc3 ipc3 vss 10f   ; wire estimate
