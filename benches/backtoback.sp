@@ -39,7 +39,7 @@ iin iin_source 0 dc {iset_first} pwl(0 0 {trelease} 0 {trelease + 2n} {iset_firs
 * more out of the pin. Each level's first guess comes from its own operating point. The first
 * level is then placed by trials that run to the end of the first input window, and the second
 * by trials that run to the end of the second, as the converter decks place their one level: a
-* trial within 0.42 to 0.58 of its LSB is kept, any other moves its source by a secant step, at
+* trial within 0.42 to 0.58 of the intended code's LSB is kept, any other moves its source by a secant step, at
 * most four times. The last trial of the second level is resumed to the end, and the measures
 * sit after it, since a .meas would also read the trials.
 .control
@@ -78,8 +78,8 @@ while $level <= 2
     meas tran trial_iin_pin avg i(vin_meter) from=$window_start to=$window_end
     meas tran trial_iref_pin avg i(vref_meter) from=$&first_start to=$&first_end
     let lsb = trial_iref_pin * share / 256
-    let position = trial_iin_pin / lsb - floor(trial_iin_pin / lsb)
-    if abs(position - 0.5) < 0.08
+    let offset = trial_iin_pin / lsb - $centre
+    if abs(offset) < 0.08
       set placed = 1
     else
       if $level = 1
@@ -140,6 +140,10 @@ meas tran second_d0 find v(d0) when v(done)=$&half fall=2
 meas tran first_iin_pin avg i(vin_meter) from=$&first_start to=$&first_end
 meas tran second_iin_pin avg i(vin_meter) from=$&second_start to=$&second_end
 meas tran iref_pin avg i(vref_meter) from=$&first_start to=$&first_end
+* the codes each level was placed for, so the post can check that the trials found them
+let first_requested_code = first_centre - 0.5
+let second_requested_code = second_centre - 0.5
+print first_requested_code second_requested_code
 let reference_share = share
 print reference_share
 print supply

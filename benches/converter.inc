@@ -27,7 +27,7 @@ iin iin_source 0 dc {iset} pwl(0 0 {trelease} 0 {trelease + 2n} {iset})
 * LSB follows the current that reaches IREF. The first guess comes from the
 * released operating point. V(IIN) is still settling after release, so each trial
 * runs to the end of the input window and stops there; a trial that lands the pin
-* current within 0.42 to 0.58 of its LSB is resumed to the end, and any other
+* current within 0.42 to 0.58 of the intended code's LSB is resumed to the end, and any other
 * moves the source by a secant step, at most four times. The measures sit after
 * the last run, since a .meas would also read the trials.
 .control
@@ -49,8 +49,8 @@ while $placed = 0
   meas tran trial_iin_pin avg i(vin_meter) from=$&window_start to=$&window_end
   meas tran trial_iref_pin avg i(vref_meter) from=$&window_start to=$&window_end
   let lsb = trial_iref_pin * share / 256
-  let position = trial_iin_pin / lsb - floor(trial_iin_pin / lsb)
-  if abs(position - 0.5) < 0.08
+  let offset = trial_iin_pin / lsb - centre
+  if abs(offset) < 0.08
     set placed = 1
   else
     let slope = 1
@@ -89,6 +89,9 @@ meas tran iin_pin avg i(vin_meter) from=$&window_start to=$&window_end
 meas tran iref_pin avg i(vref_meter) from=$&window_start to=$&window_end
 meas tran viin avg v(iin) from=$&window_start to=$&window_end
 meas tran supply_current avg i(vdd) from=$&window_start to=$&power_end
+* the code the input was placed for, so the post can check that the trials found it
+let requested_code = centre - 0.5
+print requested_code
 let power_mw = -supply_current * supply * 1000
 print power_mw
 let reference_share = share

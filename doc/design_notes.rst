@@ -639,3 +639,78 @@ and the script stopped with "the net gbf_b has no metal to carry its label", so 
 not be simulated. It is replaced by B's fast dummy drawn at a quarter of its switch, which the
 kit draws and which leaves half of the switch's charge on B's gate.
 
+
+Slow codes at ff_hot, reference units and P's drain
+---------------------------------------------------
+
+With the core extracted in place, slow-mode conversions at ff_hot read 2 to 3 LSB high between
+codes 77 and 250 (``make sweep`` on fe4f5cd), about +1.3 % of gain. Two causes were measured:
+
+- The reference units. Their 10.9/12 um bottom devices needed 0.31 V of Vdsat and left the
+  cascode in triode with S at 0.42 V, where the NMOS cells hold S while a 1 is subtracted; a unit
+  delivered 9.952 against 10.027 uA (mirrors deck, S held at 0.42 V, ff_hot, slow mode,
+  schematic). The units are now 21.8/14 um (W/L 1.6, Vdsat near 0.24 V at ff and 85 C) with
+  16/1 um cascodes on a lower cascode bias, and the bias tree's sub-units follow the new vrefn
+  at 1.83/8 um. Codes 77, 128 and 191 then read +1 and code 225 read +2 (``signoff sim
+  signoff/tonsi.toml codes --corner ff_hot --at mode=0``, core extracted, model 78, 129, 193 and
+  227 beside them).
+- P's drain in slow mode. Lean doubling decks at ff_hot, slow mode, with node voltages measured
+  through the read (scratch copies of the model's doubling deck, extracted core) showed P's gate
+  falling 37 uV when its switch opened and 83 uV more when S fell from 1.40 to 0.56 V for the
+  read, while P's drain moved by 2 mV: the drain amplifier, on a quarter of its bias, regulates
+  with a gain near 31 and leaves P's memory only 0.23 V of Vsd, where its output conductance is
+  high. The doubling error grows with the current, -19.8 nA at 0 to -64.7 nA at 20 uA
+  (schematic core), -23.2 to -91.0 nA with the core extracted.
+
+Attempts on P's drain regulation, each judged in the lean doubling deck (schematic core) at
+ff_hot slow and at ss_cold and ff_hot fast:
+
+- The amplifier's load at 16/2 um in place of 8/1 um: slow -16.7 to -43.7 nA, but the extracted
+  core then missed doubling_extracted at ss_cold, fast mode (116.2 nA at full scale, ``signoff run
+  signoff/tonsi_core.toml``), where P's cascode has no room; 12/2 and 10/2 um loads gave the slow
+  error back (-19.2 to -56.1 and -20.4 to -63.6 nA).
+- The amplifier at 60/2 um: slow -12.8 to -23.9 nA, but fast mode rang at ff_hot (-525 to +530
+  nA); at 30/2 um the fast error at ss_cold rose to 400.7 nA at full scale.
+- P's amplifier line at its full 5 uA in slow mode, from three more bias-tree sources that
+  conduct only in slow mode: -17.5 to -22.6 nA (schematic), -23.8 to -48.4 nA (extracted), with
+  fast mode unchanged. In the loop at ff_hot the slow codes 37 to 254 then read within 1 LSB
+  (128 read 127, 225 read 224, 250 read 249, 254 read 253), but the model read 2 LSB above the
+  transistors at codes 128, 225, 250 and 254, so model_agreement would have failed. A conversion
+  at code 128 with meters on the core's links to S showed why: in period 1 the input mirror
+  delivered 19 nA less to A and B than in the same run without the change, with the same pin
+  current averaged over the input window, and P's doubling error in the loop was 20 nA less
+  negative than in the lean deck. The model's block runs do not hold that effect, and its path
+  from P's drain bias to the input mirror's sampled output was not found. Not kept.
+
+Small slow inputs at ff_hot
+---------------------------
+
+At ff_hot in slow mode codes 0 to 2 all read 3, and code 5 reads 4 (``signoff sim
+signoff/tonsi.toml codes --corner ff_hot --at mode=0``, core extracted); the model reads code 1
+as 2. A conversion at code 1 with meters on the links to S showed the input mirror delivering
+110 nA to A and 97 nA to B in period 1 for a pin current of 58.5 nA (extracted core, with P's
+amplifier line at 5 uA; scratch run). The excess follows the mirror's amplifier bias, which the
+bias tree scales to a quarter in slow mode:
+
+- at 1.25 uA (as built), codes 1, 2 and 5 read 3, 3 and 4;
+- at 5 uA in slow mode too, they read 5, 7 and 10;
+- at 0.625 uA in slow mode, they read 1, 2 and 2, and code 128 read 118.
+
+So the input mirror's output settles through its regulated cascodes within the phase, and at
+tens of nanoamperes its transient is larger than its signal. One reading of the netlist, not
+simulated: the input's dump diode carries only the input, so at small inputs it sits far below
+S, and each switch from the dump onto S steps the output cascode's drain by tenths of a volt. A
+dump held near the level of S at every input (for example a biased dump like the parking node)
+is the next step. codes_slow stays listed with this analysis.
+
+Small fast inputs at ff_hot
+---------------------------
+
+In fast mode at ff_hot a small input read 2 LSB low (codes 5 and 8 read 3 and 6 in ``make
+sweep`` on fe4f5cd) while the model read them exactly. S rises by up to 0.9 V into phase 4 and
+kicks inc1, the gate line of A's and B's bias sources, through their drain-gate capacitance, so
+they source too much while P samples and P keeps less than A and B held. A pfet_01v8 of 12/5 um
+as a capacitor of about 0.5 pF from inc1 to vdd (the sources' own type, so it charges only past
+their threshold after power-down) holds the line. Codes 3, 5 and 8 then read 2, 4 and 7 and the
+wake's first conversions 2, 4 and 7 (``signoff sim signoff/tonsi.toml codes wake --corner ff_hot
+--at mode=1``, core extracted), within 1 LSB; the model reads them exactly.

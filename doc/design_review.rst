@@ -235,3 +235,64 @@ Review after the first cut
      - ``controller_bench``, ``controller_nonoverlap``, ``controller_reset``,
        ``controller_setup``, ``controller_hold``, ``controller_route`` and
        ``powerdown_current``.
+
+Review after the drawn core
+---------------------------
+
+Cases found in the drawn core, its netlists and the pending list at the state where every part
+of the specification existed, with conversions and seeds that the benches do not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ff_hot in slow mode, codes between the eight of codes_slow read 2 to 3 LSB high with
+       the core extracted in place, and the model followed only half of it.
+     - blocking
+     - The reference units are 21.8/14 um with 16/1 um cascodes, so a unit keeps its current
+       with S at 0.42 V; codes 77 to 191 then read +1 and the model follows within 1 LSB. P's
+       slow doubling slope comes from its drain regulation at a quarter of the bias; P's
+       amplifier line at full bias in slow mode brought every code from 37 to 254 within 1 LSB
+       but moved the transistors 2 LSB away from the model, and was not kept (design notes,
+       with three attempts on the amplifier and its load). Small slow inputs read high through
+       the input mirror's settling at tens of nanoamperes (design notes). Not closed.
+     - codes_slow, listed with its best figure; ``make sweep`` and its record in
+       ``doc/code_sweep.rst``.
+   * - T2
+     - At ff_hot in fast mode a small input read 2 LSB low on transistors and exactly in the
+       model; wake_low_codes showed it at code 8.
+     - serious
+     - S's step into phase 4 kicked inc1, the gate line of A's and B's bias sources; a 0.5 pF
+       pfet_01v8 capacitor holds it. Codes 3, 5 and 8 read 2, 4 and 7 and the model reads them
+       exactly, so the rest stays within the 1 LSB of model_agreement.
+     - codes_fast, wake_low_codes and model_agreement; ``make sweep``.
+   * - T3
+     - comparator_mismatch_fast passed on its own seeds by 0.4 nA (-74.6 nA at 3 sigma), and
+       another draw gave -76.4 nA.
+     - serious
+     - Not fixed. Two more draws are recorded in the design notes; on one of them the fast row
+       misses. An offset-stored gain stage ahead of the latch was drawn up on the schematic and
+       its fast spread measured on the same draw (design notes); it was not merged, since its
+       effect on the conversions was not run.
+     - comparator_mismatch_fast and comparator_mismatch_slow; the draws in the design notes.
+   * - T4
+     - The README's first command on a fresh clone printed every row as not measured, since the
+       drawn core and the synthesised controller were built only by ``.ci/run``; ``make test``
+       had the same gap.
+     - serious
+     - ``make convert`` and ``make test`` depend on the d_cosim library, the drawn core and, for
+       the tests, the controller's netlist, and build them first; ``.ci/run`` still calls
+       ``make test``.
+     - Both commands on a fresh clone (README, Results).
+   * - T5
+     - The pending row tool_netlist_label called signoff wrong: signoff labels a run schematic
+       while any block in it is a schematic, and lists those blocks.
+     - minor
+     - The row is removed.
+     - ``signoff/pending``.

@@ -94,6 +94,35 @@ class CentreWindow(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0, (first, second))
 
 
+class RequestedCode(unittest.TestCase):
+    # a trial at the centre of a neighbouring code passes the centre window, so the code is checked too
+    def test_requested_code_passes(self):
+        values = measures(254, 254.5 * FAST_LSB) | {"requested_code": "2.540000e+02"}
+        result = run_script(values)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_other_code_fails_both_ways(self):
+        for placed in (244.5, 255.5):
+            values = measures(int(placed), placed * FAST_LSB) | {"requested_code": "2.540000e+02"}
+            result = run_script(values)
+            self.assertNotEqual(result.returncode, 0, placed)
+            self.assertIn("not in the requested code 254", result.stderr)
+
+    def test_second_conversion_at_another_code_fails(self):
+        values = {f"first_{name}": value for name, value in measures(1, 1.5 * FAST_LSB).items()}
+        values |= {f"second_{name}": value for name, value in measures(127, 127.5 * FAST_LSB).items()}
+        values |= {"supply": "1.8", "iref_pin": repr(REFERENCE), "reference_share": "1",
+                   "first_requested_code": "1", "second_requested_code": "128"}
+        result = run_script(values, "--prefix", "first_", "--prefix", "second_")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("second_input sits in code 127", result.stderr)
+
+    def test_garbled_requested_code_fails(self):
+        values = measures(254, 254.5 * FAST_LSB) | {"requested_code": "nan"}
+        result = run_script(values)
+        self.assertNotEqual(result.returncode, 0)
+
+
 class BackToBack(unittest.TestCase):
     def test_two_prefixed_conversions(self):
         values = {f"first_{name}": value for name, value in measures(1, 1.5 * FAST_LSB).items()}

@@ -115,6 +115,7 @@ Longer runs stay outside CI, and each records what it printed:
 | `make backtoback` | code 1 then code 128 back to back |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges |
 | `make plots` | the datasheet's plots from the run folders of a whole run (installs matplotlib in build/) |
+| `make sweep` | 26 code centres over the whole range on transistors beside the model's code, both modes at ff_hot and ss_cold, with the core extracted in place; writes `doc/code_sweep.rst` |
 
 ## Devices
 
