@@ -55,31 +55,68 @@ xlevel_dummy_fast r gpf_b r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.
 xlevel_slow o gps r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
 xlevel_dummy_slow r gps_b r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* LATCH INPUTS
-* both sides are sampled at the strobe, so the latch's kick reaches neither o nor r and falls alike on both
-xsample_o_n o st_b latch_o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, since o sits near 0.9 V at 1.7 V and -40 C
-xsample_o_p o st latch_o vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_r_n r st_b latch_r vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsample_r_p r st latch_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SAMPLING
+* o and r are held at the strobe on the gain stage's inputs, so the stage and the latch reach neither of them
+xsample_o_n o st_b held_o vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; low threshold, since o sits near 0.9 V at 1.7 V and -40 C; narrow, since the halves' charge mismatch lands on the held inputs
+xsample_o_p o st held_o vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsample_r_n r st_b held_r vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsample_r_p r st held_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* GAIN STAGE
+* Its offset is stored as the input stage's. In phase 4 o and r are one node and each load memory samples its
+* own side's current. In phase 1 the outputs stay shorted until the strobe, so the step at the start of the
+* phase cannot drive them apart. Each output is the drain of the other side's input, so it follows its own side.
+xgain_tail gain_tail ipk2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xgain_in_o gain_r held_o gain_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; the latch's former input pair, so o sees the same load
+xgain_in_r gain_o held_r gain_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xgain_memory_o gain_o gain_gate_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 ; large, so the two loads hold nearly the same level
+xgain_diode_o gain_o gain_o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a sixteenth of the load, which sets the gain
+xgain_fast_o gain_o gpf_b gain_gate_o vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xgain_dummy_fast_o gain_gate_o gpf gain_gate_o vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgain_slow_o gain_o gps_b gain_gate_o vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xgain_dummy_slow_o gain_gate_o gps gain_gate_o vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgain_memory_r gain_r gain_gate_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
+xgain_diode_r gain_r gain_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain_fast_r gain_r gpf_b gain_gate_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xgain_dummy_fast_r gain_gate_r gpf gain_gate_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgain_slow_r gain_r gps_b gain_gate_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xgain_dummy_slow_r gain_gate_r gps gain_gate_r vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the short opens at the strobe in its middle device, so its charge falls alike on both outputs
+xgain_short_o gain_o sc_b short_o vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain_short short_o st short_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain_short_r short_r sc_b gain_r vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+c_gain_o gain_o vss 5f ; wire estimate
+c_gain_r gain_r vss 5f ; wire estimate
+
+* STROBE DELAY
+* The latch fires about 9 ns after the strobe (34 ns in slow mode), once the gain stage has settled.
+* A copy of ipk2 discharges the delay node, so the delay follows the mode.
+xdelay_charge delay st vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_switch delay st delay_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_sink delay_source ipk2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xdelay_cap vss delay vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdelay_invert delay vss vss vdd vdd late sky130_fd_sc_hd__inv_1
+xdelay_complement late vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
+c_delay delay vss 2f ; wire estimate
 
 * LATCH
-* a steady tail, a copy of ipk2, so no tail edge kicks the inputs; st low holds both sides high
+* a steady tail, a copy of ipk2; late low holds both sides high
 xtail tail ipk2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xin_o side_o latch_o tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xin_r side_r latch_r tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xin_o side_o gain_o tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its offset is divided by the gain stage's
+xin_r side_r gain_r tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlat_n1 out_o out_r side_o vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; at 1/0.15 um the cross-coupled pairs spread the threshold more than the input pair
 xlat_n2 out_r out_o side_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlat_p1 out_o out_r vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlat_p2 out_r out_o vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreset_o out_o st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreset_r out_r st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreset_side_o side_o st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreset_side_r side_r st vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_o out_o late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_r out_r late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_side_o side_o late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_side_r side_r late vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * OUTPUT
 * cmp rises only once out_r has fallen, that is when o lay below r (current into s); both sides see the same two gates
-xgate out_r st_b vss vss vdd vdd gate_out sky130_fd_sc_hd__nor2_1
-xgate_dummy out_o st_b vss vss vdd vdd gate_dummy sky130_fd_sc_hd__nor2_1
+xgate out_r late_b vss vss vdd vdd gate_out sky130_fd_sc_hd__nor2_1
+xgate_dummy out_o late_b vss vss vdd vdd gate_dummy sky130_fd_sc_hd__nor2_1
 xbuffer gate_out vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 xbuffer_dummy gate_dummy vss vss vdd vdd buffer_dummy sky130_fd_sc_hd__buf_1
 .ends
