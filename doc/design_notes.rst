@@ -714,3 +714,51 @@ as a capacitor of about 0.5 pF from inc1 to vdd (the sources' own type, so it ch
 their threshold after power-down) holds the line. Codes 3, 5 and 8 then read 2, 4 and 7 and the
 wake's first conversions 2, 4 and 7 (``signoff sim signoff/tonsi.toml codes wake --corner ff_hot
 --at mode=1``, core extracted), within 1 LSB; the model reads them exactly.
+
+Placing a near-full-scale input at ff_hot
+-----------------------------------------
+
+With the larger reference units the bias tree wakes more slowly after power-down release, and at
+ff_hot, fast mode, a source near full scale pulled the input pin to -3.8 V at 300 ns while the
+input mirror's cascode was still off; the pin rose through 0.43 V at 700 ns and settled near
+1.15 V only by 950 ns (scratch copy of the codes deck at code 254, sources of 38.5 to 40.2 uA,
+extracted core). The codes deck started 600 ns after release, so its input window averaged a
+pin still in motion, the secant trials jumped between 36.5 and 42.9 uA, and the deck kept a
+trial at 244.5 LSB because the check looked only at the place within an LSB. Two other runs had
+done the same at codes 0 and 2 in slow mode. The decks now keep a trial only within 0.08 LSB of
+the intended code's centre and print the code they placed for, the post fails a conversion in
+any other code, and the codes deck starts 1 us after release, as the convert and wake decks do.
+
+Comparator threshold on more draws of seeds
+-------------------------------------------
+
+The signed threshold at 3 sigma about the mean over 30 samples at tt (``signoff sim
+signoff/tonsi.toml comparator --corner tt --samples 30 --seed N``, schematic comparator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Fast (limit +-75 nA)
+     - Slow (limit +-20 nA)
+   * - the rows' own seeds (whole run of fe4f5cd)
+     - -74.6 to +57.2
+     - -16.4 to +22.8
+   * - ``--seed 101``
+     - -80.3 to +42.0
+     - -14.0 to +23.9
+   * - ``--seed 202``
+     - -90.2 to +48.2
+     - -16.9 to +26.4
+
+The fast row passes only on its own seeds. The latch's cross-coupled pairs and input pair carry
+most of the spread (see above). An offset-stored gain stage between the sampled nodes and the
+latch, with the latch fired by a strobe delay made from ipk2 (about 9 ns fast, 34 ns slow), gave
+-37.8 to +18.3 nA fast on ``--seed 101`` (same command, schematic comparator on fe4f5cd), and on
+the rows' own seeds -65.1 to +8.3 nA fast and -8.7 to +13.0 nA slow (``signoff sim
+signoff/tonsi.toml comparator --samples 30``, every corner for the nominal rows). Its nominal
+thresholds are -32.4, +51.7 and -34.2 nA fast and +1.3, -0.3 and +3.3 nA slow at tt, ss_cold
+and ff_hot, and S sits at 0.726, 0.769 and 0.682 V in phase 1, fast mode. Conversions at codes
+1, 128 and 254 in both modes at every corner read as before (core extracted; ff_hot code 1 slow
+still reads 3). It is kept. The stage's mean offset in fast mode (-28 nA on the rows' seeds)
+takes most of the fast row's margin; the spread about it is 12.2 nA sigma.

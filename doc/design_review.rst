@@ -276,10 +276,12 @@ of the specification existed, with conversions and seeds that the benches do not
      - comparator_mismatch_fast passed on its own seeds by 0.4 nA (-74.6 nA at 3 sigma), and
        another draw gave -76.4 nA.
      - serious
-     - Not fixed. Two more draws are recorded in the design notes; on one of them the fast row
-       misses. An offset-stored gain stage ahead of the latch was drawn up on the schematic and
-       its fast spread measured on the same draw (design notes); it was not merged, since its
-       effect on the conversions was not run.
+     - Two more draws missed the fast row (-80.3 and -90.2 nA). An offset-stored gain stage now
+       sits between the sampled nodes and the latch, which a strobe delay made from ipk2 fires
+       about 9 ns (fast) or 34 ns (slow) after the strobe. On the rows' own seeds the spread is
+       -65.1 to +8.3 nA fast and -8.7 to +13.0 nA slow, and -37.8 to +18.3 nA fast on seed 101
+       (design notes), so comparator_mismatch_slow is met as well. The comparator draws 50.4 uA
+       at tt in fast mode, listed against its 30 uA budget.
      - comparator_mismatch_fast and comparator_mismatch_slow; the draws in the design notes.
    * - T4
      - The README's first command on a fresh clone printed every row as not measured, since the
