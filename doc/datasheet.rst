@@ -98,7 +98,7 @@ b_k = (I_k >= IREF).
      - idle, samples zero
      - idle, samples zero
      - on s
-     - on s, latches at the falling CLK edge
+     - on s, samples at the falling CLK edge and decides about 9 ns (fast) or 34 ns (slow) later
    * - 2
      - holds, on s
      - samples I_k - b_k IREF
@@ -172,7 +172,7 @@ Results
 
 The tables below hold every row of the specification and the project's own rows at every
 corner, from the whole ``signoff run`` of both configurations in a clean-clone ``.ci/run``
-(commit ee22c4b; 2600 s for the converter, 144 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
+(commit 18afdbd; 2876 s for the converter, 111 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
 85 C). A row's figure at a corner is its worst over the row's codes. Rows under mismatch are
 taken at tt over fixed seeds. Every bench that holds the memory core simulates the drawn core
 extracted with capacitance only; signoff still prints those rows as schematic, so the tables
@@ -196,17 +196,19 @@ and in the model with that corner's parameters, and the ``ramp`` bench runs the 
 full ramp at 64 steps an LSB with sampled noise.
 
 The model agrees with the transistors within 1 LSB on the eight conversions at every corner in
-both modes (``model_agreement`` above). They differ by one code at code 1 at tt in both modes
-and at code 191 at tt in slow mode, where the transistors read one above the ideal code and the
-model reads the ideal code, at codes 37 at tt and 37, 63 and 64 at ff_hot in fast mode, where the
-transistors read one below, and at codes 127 and 128 in slow mode at ff_hot, where the
-transistors miss by 2 LSB and the model by 1. Over the full ramp with sampled noise the
+both modes (``model_agreement`` above, run of 18afdbd). They differ by one code at code 1 at tt
+in both modes and at ff_hot in fast mode, and at codes 63, 127 and 191 in fast mode at ff_hot
+and 127 at tt, where the transistors read one above the ideal code and the model reads it; at
+code 254 in fast mode at ff_hot, where the model reads one above; at code 127 in slow mode at
+ff_hot, where the transistors read the ideal code and the model one above; and at code 1 in slow
+mode at ff_hot, where the transistors miss by 2 LSB and the model by 1. The code sweep
+(``doc/code_sweep.rst``) sets the two beside each other at 26 more codes. Over the full ramp with sampled noise the
 model's INL and DNL are in the ``model_inl`` and ``model_dnl`` rows. Longer records at tt,
 outside CI: ``make ramp-seeds`` (16 steps an LSB, 20 noise seeds pooled) gave INL 0.109 LSB and
 lowest DNL -0.134 LSB fast, and 0.118 and -0.118 LSB slow; ``make ramp-fine`` (256 steps an LSB)
 gave 0.165 and -0.140 LSB slow; these records come from the core's schematic and were not run
-again with the core in place. The worst corner is ff_hot in slow mode (0.98 LSB in the run of
-ee22c4b, model), where the slow doubling error of -20 to -65 nA (``make doubling-slow`` of 715ba54,
+again with the core in place. The worst corner is ff_hot in slow mode (0.91 LSB in the run of
+18afdbd, model), where the slow doubling error of -20 to -65 nA (``make doubling-slow`` of 715ba54,
 core schematic; against 22 nA a stage in the slow budget) sets the INL.
 
 .. image:: model_transfer.png
@@ -217,10 +219,11 @@ Doubling error
 
 The doubling error is the difference between the current that cells A and B sampled and the
 current that cell P gives back, over 0 to 40 uA in fast mode. The drawn core, extracted, holds
-it within the 80 nA row at every corner: at most 30.4 nA at tt, 54.1 nA at ss_cold and
-65.3 nA at ff_hot (the run of ee22c4b above, core extracted). The layout's coupling into the memory gates, which the coupling row prints,
+it within the 80 nA row at every corner: at most 19.7 nA at tt, 55.1 nA at ss_cold and
+74.7 nA at ff_hot (the run of 18afdbd above, core extracted). The layout's coupling into the memory gates, which the coupling row prints,
 is balanced between each switch and its dummy rather than removed, so the error keeps the sign
-of the core's own capacitance at ff_hot (+52.7 nA at 0 uA) and at ss_cold (-28.1 nA at 0 uA).
+of the core's own capacitance at ff_hot (+32.2 nA at 0 uA, -74.7 nA at 40 uA) and at ss_cold
+(-33.5 nA at 0 uA, +55.1 nA at 40 uA).
 
 .. image:: doubling_error.png
    :alt: doubling error against input, extracted core
@@ -232,7 +235,7 @@ Every mismatch figure is taken at tt over fixed seeds, with the core extracted i
 bench holds it. The gain error against
 IREF comes from the two mirror ratios, and its mean and 3 sigma are the ``gain_error_mean`` and
 ``gain_error_spread`` rows (30 samples). The input mirror's ratio spread dominates it: about
-2.9 % at 3 sigma fast and 5.6 % slow, so at code 254 the gain alone spreads a conversion by
+2.9 % at 3 sigma fast and 5.55 % slow, so at code 254 the gain alone spreads a conversion by
 about 2.4 LSB sigma fast. Holding 1 LSB at 3 sigma would take about 0.13 % for the mirror pair,
 near 4000 um2 a device, which a 0.5 uA input cannot charge within the 1 us wake. The comparator's
 threshold and the doubling error under mismatch are the ``comparator_mismatch`` and
@@ -244,8 +247,8 @@ Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient. The sampled
 noise of each cell is therefore an estimate from ``.noise``: the memory gate's voltage noise
-integrated over the sampling bandwidth, times the memory's gm. The estimate is about 68 nA rms for cells A and B and 124 nA for
-P in fast mode and 25, 25 and 45 nA in slow mode at tt (``noise`` bench in the run of ee22c4b,
+integrated over the sampling bandwidth, times the memory's gm. The estimate is about 66 nA rms for cells A and B and 124 nA for
+P in fast mode and 25, 25 and 45 nA in slow mode at tt (``noise`` bench in the run of 18afdbd,
 core extracted), against
 the 20 nA of the stretch row. The model carries these figures into
 every sample of its ramp.
@@ -277,11 +280,11 @@ Not met
 
 Every row that is not met is listed with its best figure and the attempts behind it in
 ``signoff/pending``. In short, from the run above: slow-mode conversions at ff_hot miss by
-2 LSB at codes 127, 128 and 191 (limit 1.5), where the slow doubling error and the reference
-mirror's compliance at a low summing node both raise the residue; the first conversion after
-release reads code 8 as 6 at ff_hot (limit 1 LSB), since the extracted core gives back about
-50 nA less than it sampled at small currents there; the doubling error under mismatch spans
--50.8 to +150.6 nA at 3 sigma (limit 120); the input mirror's ratio spreads by 2.9 % fast and
-5.6 % slow at 3 sigma and sets the code-254 mismatch rows; the comparator's threshold spreads
-to -16.4 and +22.8 nA slow (limit 20; -74.6 and +57.2 nA fast, inside 75); and the drawn core's
-coupling row reads 43.9 to 60.6 nA against 30.
+2 LSB at codes 1 and 191 (limit 1.5), where the input mirror's transient at tens of nanoamperes
+and P's slow doubling slope raise the residue (design notes); the doubling error under mismatch
+spans -58.4 to +145.4 nA at 3 sigma (limit 120); the input mirror's ratio spreads by 2.90 % fast
+and 5.55 % slow at 3 sigma and sets the code-254 mismatch rows (7 and 14 LSB in one sample of
+five); the reference mirror's by 0.297 and 0.530 %; and the drawn core's coupling row reads 43.9
+to 60.6 nA against 30. The comparator's threshold under mismatch now spans -65.1 to +8.3 nA fast
+and -8.7 to +13.0 nA slow, inside 75 and 20 nA, and the first conversion after release reads
+codes 3 and 8 within 1 LSB at every corner.

@@ -762,3 +762,24 @@ and ff_hot, and S sits at 0.726, 0.769 and 0.682 V in phase 1, fast mode. Conver
 1, 128 and 254 in both modes at every corner read as before (core extracted; ff_hot code 1 slow
 still reads 3). It is kept. The stage's mean offset in fast mode (-28 nA on the rows' seeds)
 takes most of the fast row's margin; the spread about it is 12.2 nA sigma.
+
+The code sweep at ff_hot and ss_cold
+------------------------------------
+
+``make sweep`` of commit 18afdbd (26 code centres, both modes, core extracted in place, record in
+``doc/code_sweep.rst``) converts every code exactly at ss_cold in both modes. At ff_hot it
+misses at 11 of 52 conversions:
+
+- Slow mode, codes 185 to 250 read 2 LSB high (limit 1.5), and the model reads the same codes;
+  codes 77 to 170 read 1 LSB high. The cause is P's slow doubling slope (-23 to -91 nA over 0 to
+  20 uA with the core extracted; see "Slow codes at ff_hot, reference units and P's drain"),
+  which the model carries. Attempts: P's amplifier load at 16/2, 12/2 and 10/2 um, the
+  amplifier at 60/2 and 30/2 um, and its line at full bias in slow mode, each recorded there.
+- Slow mode, codes 0 and 2 read 3 and 4, and fast mode, code 0 reads 2: the input mirror's
+  transient at tens of nanoamperes ("Small slow inputs at ff_hot", three attempts on the
+  mirror amplifier's bias). The model reads codes 0 as 1 (slow) and 0 (fast), two codes away,
+  since its block runs take the mirror's ratio and offset from operating points and hold no
+  transient of the mirror's output at a switch from the dump onto S.
+
+Every other code is within the rows' bounds, and the model is within 1 LSB of the transistors
+at every code but 0 at ff_hot in both modes.

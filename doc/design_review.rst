@@ -261,7 +261,9 @@ of the specification existed, with conversions and seeds that the benches do not
        amplifier line at full bias in slow mode brought every code from 37 to 254 within 1 LSB
        but moved the transistors 2 LSB away from the model, and was not kept (design notes,
        with three attempts on the amplifier and its load). Small slow inputs read high through
-       the input mirror's settling at tens of nanoamperes (design notes). Not closed.
+       the input mirror's settling at tens of nanoamperes (design notes). Not closed: in the
+       clean-clone run of 18afdbd codes 1 and 191 read 3 and 193 at ff_hot in slow mode, and
+       every other slow code at every corner is within 1 LSB.
      - codes_slow, listed with its best figure; ``make sweep`` and its record in
        ``doc/code_sweep.rst``.
    * - T2
@@ -291,7 +293,9 @@ of the specification existed, with conversions and seeds that the benches do not
      - ``make convert`` and ``make test`` depend on the d_cosim library, the drawn core and, for
        the tests, the controller's netlist, and build them first; ``.ci/run`` still calls
        ``make test``.
-     - Both commands on a fresh clone (README, Results).
+     - ``make convert`` on a fresh clone of 18afdbd with an empty HOME (built the library and
+       the core, then converted code 128 to 128 in 100 s); ``make test`` in the clean-clone
+       ``.ci/run``, after its build steps.
    * - T5
      - The pending row tool_netlist_label called signoff wrong: signoff labels a run schematic
        while any block in it is a schematic, and lists those blocks.

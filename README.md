@@ -36,7 +36,7 @@ sampled, so the doubling does not depend on cell matching.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in a clean-clone
-`.ci/run` of commit ee22c4b, and says where it comes from: the transistors with the core in
+`.ci/run` of commit 18afdbd, and says where it comes from: the transistors with the core in
 place (every block a schematic with junction areas and estimated wire loads, the drawn memory
 core from `make layout` extracted with capacitance only, the controller in the loop through
 d_cosim), a block's schematic alone, the drawn core alone (`signoff/tonsi_core.toml`), or the
@@ -48,19 +48,19 @@ extracted. Corners are tt, ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 
 |---|---|---|---|---|
 | Mid-scale conversion, fast mode | 1 LSB | 0 LSB at every corner | core extracted | met |
 | Eight code centres, fast mode | 1 LSB | at most 1 LSB | core extracted | met |
-| Eight code centres, slow mode | 1.5 LSB | 2 LSB at ff_hot, codes 127, 128, 191 | core extracted | missed |
+| Eight code centres, slow mode | 1.5 LSB | 2 LSB at ff_hot, codes 1 and 191 | core extracted | missed |
 | First conversion 1 us after release, codes 128 and 254 | 1 LSB | 0 LSB | core extracted | met |
-| The same at codes 3 and 8 (own row) | 1 LSB | 2 LSB at ff_hot, code 8 | core extracted | missed |
-| Supply power, mid-scale, fast / slow mode | 1.0 / 0.25 mW | 0.636 / 0.172 mW at tt | core extracted | met |
+| The same at codes 3 and 8 (own row) | 1 LSB | at most 1 LSB | core extracted | met |
+| Supply power, mid-scale, fast / slow mode | 1.0 / 0.25 mW | 0.650 / 0.175 mW at tt | core extracted | met |
 | Power-down current, controller as kit transistors | 2 uA | 0.806 uA at ff_hot | core extracted | met |
-| Doubling error, 0 to 40 uA, fast mode, core in place | 80 nA | 30.4, 54.1 and 65.3 nA at tt, ss_cold, ff_hot | core extracted | met |
-| The same on the drawn core alone | 80 nA | 30.4, 54.1 and 65.3 nA | extracted | met |
+| Doubling error, 0 to 40 uA, fast mode, core in place | 80 nA | 19.7, 55.1 and 74.7 nA at tt, ss_cold, ff_hot | core extracted | met |
+| The same on the drawn core alone | 80 nA | 19.7, 55.1 and 74.7 nA | extracted | met |
 | Coupling into the memory gates | 30 nA | 43.9 to 60.6 nA | extracted | missed |
-| Doubling error under mismatch, 3 sigma of 30 | 120 nA | -50.8 to +150.6 nA at tt | core extracted | missed |
-| Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -74.6 to +57.2 nA fast, -16.4 to +22.8 nA slow | schematic | met fast, missed slow |
-| Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.90 % fast, 5.56 % slow | schematic | missed |
-| Model INL over a full ramp with sampled noise | 1 LSB | 0.98 LSB at ff_hot, slow mode | model | met |
-| Model DNL | above -0.99 LSB | -0.50 LSB at ff_hot, slow mode | model | met |
+| Doubling error under mismatch, 3 sigma of 30 | 120 nA | -58.4 to +145.4 nA at tt | core extracted | missed |
+| Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -65.1 to +8.3 nA fast, -8.7 to +13.0 nA slow | schematic | met |
+| Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.90 % fast, 5.55 % slow | schematic | missed |
+| Model INL over a full ramp with sampled noise | 1 LSB | 0.91 LSB at ff_hot, slow mode | model | met |
+| Model DNL | above -0.99 LSB | -0.47 LSB at ff_hot, slow mode | model | met |
 | Model against transistors, eight codes | 1 LSB | at most 1 LSB | model, core extracted | met |
 | Controller bench, non-overlap, reset unknowns | 0 / 2 ns / 0 | 0 / 28.125 ns / 0 | RTL | met |
 | Controller setup and hold slack, slow and fast, 5 % derate | 0 ns | 7.679 and 0.190 ns | routed | met |
@@ -71,10 +71,11 @@ at tt in fast mode, against the 20 nA of a stretch row. The three planted faults
 converter (a full-size dummy, a quarter-size dummy, gate enables registered instead of latched)
 and the core's layout fault were each caught in that run. The routed controller with its SDF
 (`make routed-sim`, outside CI) gave no failure and at least 28.16 ns of non-overlap at both
-corners in a private copy of the flow run. The whole `.ci/run` took about 48 minutes on 8 cores
-(2600 s for `signoff/tonsi.toml`, 144 s for `signoff/tonsi_core.toml`), and 42 minutes in a
-second clean clone of commit b74dabe on a quieter machine, against an aim of 30; both ended
-SIGNOFF OPEN for both configurations with every miss on the pending list.
+corners in a private copy of the flow run of an earlier commit with the same controller. The
+whole `.ci/run` of 18afdbd took 3088 s (51.5 minutes) on 8 cores (2876 s for
+`signoff/tonsi.toml`, 111 s for `signoff/tonsi_core.toml`), against an aim of 30 minutes; it
+ended SIGNOFF OPEN for both configurations with every miss on the pending list. The code sweep
+(`make sweep`) is recorded in `doc/code_sweep.rst`.
 
 ## Getting started
 
@@ -91,6 +92,10 @@ Convert one current (code 128, fast mode, typical corner) and print the code:
 ```
 make convert
 ```
+
+The conversion's line gives the output bits d7 to d0 and `code`. `signoff sim` then prints every
+row that reads this bench at the one mode it ran, so the slow-mode power row shows the fast
+mode's figure there; it is not a judgement, and only `signoff run` judges.
 
 Run every test, as CI does:
 
