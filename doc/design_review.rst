@@ -256,7 +256,9 @@ of the specification existed, with conversions and seeds that the benches do not
        the core extracted in place, and the model followed only half of it.
      - blocking
      - The reference units are 21.8/14 um with 16/1 um cascodes, so a unit keeps its current
-       with S at 0.42 V; codes 77 to 191 then read +1 and the model follows within 1 LSB. P's
+       with S at 0.42 V; codes 77 to 191 then read +1 (scratch runs of that change alone) and the
+       model follows within 1 LSB; in ``make sweep`` of 18afdbd codes 77 to 170 read +1 and 185 to
+       250 read +2. P's
        slow doubling slope comes from its drain regulation at a quarter of the bias; P's
        amplifier line at full bias in slow mode brought every code from 37 to 254 within 1 LSB
        but moved the transistors 2 LSB away from the model, and was not kept (design notes,
