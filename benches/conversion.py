@@ -45,9 +45,8 @@ def evaluate(values, prefix=""):
         f"{prefix}input_lsb": input_current / lsb,
         f"{prefix}input_position_lsb": input_current / lsb - math.floor(input_current / lsb),
     }
-    # a deck that says which code it placed its input for is held to it
-    if f"{prefix}requested_code" in values:
-        figures[f"{prefix}requested_code"] = number(values, f"{prefix}requested_code")
+    # every deck prints the code it placed its input for, and off_centre holds the input to it
+    figures[f"{prefix}requested_code"] = number(values, f"{prefix}requested_code")
     return figures
 
 
@@ -55,8 +54,8 @@ def off_centre(figures, prefix=""):
     position = figures[f"{prefix}input_position_lsb"]
     if not CENTRE_LOW <= position <= CENTRE_HIGH:
         return f"{prefix}input sits at {position:.3f} of its LSB, outside {CENTRE_LOW} to {CENTRE_HIGH}"
-    requested = figures.get(f"{prefix}requested_code")
-    if requested is not None and figures[f"{prefix}ideal_code"] != requested:
+    requested = figures[f"{prefix}requested_code"]
+    if figures[f"{prefix}ideal_code"] != requested:
         return (f"{prefix}input sits in code {figures[f'{prefix}ideal_code']}, "
                 f"not in the requested code {requested:g}")
     return None

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -21,6 +22,9 @@ def measures(code, current, reference=REFERENCE, share=1.0, supply=1.8):
     values = {f"d{bit}": str(supply if code >> bit & 1 else 0.0) for bit in range(8)}
     values |= {"iin_pin": repr(current), "iref_pin": repr(reference), "reference_share": repr(share),
                "supply": repr(supply)}
+    # the deck places its input for the code that the input lies in, unless a test says otherwise
+    lsb = reference * share / 256
+    values["requested_code"] = repr(float(math.floor(current / lsb) if lsb > 0 else code))
     return values
 
 
@@ -116,6 +120,12 @@ class RequestedCode(unittest.TestCase):
         result = run_script(values, "--prefix", "first_", "--prefix", "second_")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("second_input sits in code 127", result.stderr)
+
+    def test_missing_requested_code_fails(self):
+        values = measures(254, 254.5 * FAST_LSB)
+        del values["requested_code"]
+        with self.assertRaises(conversion.MeasureError):
+            conversion.evaluate(values)
 
     def test_garbled_requested_code_fails(self):
         values = measures(254, 254.5 * FAST_LSB) | {"requested_code": "nan"}
