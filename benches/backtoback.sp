@@ -140,10 +140,12 @@ meas tran second_d0 find v(d0) when v(done)=$&half fall=2
 meas tran first_iin_pin avg i(vin_meter) from=$&first_start to=$&first_end
 meas tran second_iin_pin avg i(vin_meter) from=$&second_start to=$&second_end
 meas tran iref_pin avg i(vref_meter) from=$&first_start to=$&first_end
-* the codes each level was placed for, so the post can check that the trials found them
+* where each level was placed, so the post can check that the trials found them
 let first_requested_code = first_centre - 0.5
 let second_requested_code = second_centre - 0.5
-print first_requested_code second_requested_code
+let first_requested_position = 0.5
+let second_requested_position = 0.5
+print first_requested_code second_requested_code first_requested_position second_requested_position
 let reference_share = share
 print reference_share
 print supply

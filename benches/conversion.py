@@ -7,9 +7,8 @@ import sys
 from measures import MeasureError, number, run_log
 
 BITS = 8
-# a conversion is judged only on an input near the middle of its code
-CENTRE_LOW = 0.4
-CENTRE_HIGH = 0.6
+# a conversion is judged only on an input within this much of the LSB of where its deck placed it
+PLACEMENT = 0.1
 
 
 def output_code(values, supply, prefix=""):
@@ -45,15 +44,21 @@ def evaluate(values, prefix=""):
         f"{prefix}input_lsb": input_current / lsb,
         f"{prefix}input_position_lsb": input_current / lsb - math.floor(input_current / lsb),
     }
-    # every deck prints the code it placed its input for, and off_centre holds the input to it
+    # every deck prints the code and the share of its LSB that it placed its input at, and
+    # off_centre holds the input to them
     figures[f"{prefix}requested_code"] = number(values, f"{prefix}requested_code")
+    figures[f"{prefix}requested_position_lsb"] = number(values, f"{prefix}requested_position")
     return figures
 
 
 def off_centre(figures, prefix=""):
     position = figures[f"{prefix}input_position_lsb"]
-    if not CENTRE_LOW <= position <= CENTRE_HIGH:
-        return f"{prefix}input sits at {position:.3f} of its LSB, outside {CENTRE_LOW} to {CENTRE_HIGH}"
+    requested = figures[f"{prefix}requested_position_lsb"]
+    if not 0 < requested < 1:
+        return f"{prefix}requested position {requested:g} lies outside its LSB"
+    low, high = requested - PLACEMENT, requested + PLACEMENT
+    if not low <= position <= high:
+        return f"{prefix}input sits at {position:.3f} of its LSB, outside {low:g} to {high:g}"
     requested = figures[f"{prefix}requested_code"]
     if figures[f"{prefix}ideal_code"] != requested:
         return (f"{prefix}input sits in code {figures[f'{prefix}ideal_code']}, "

@@ -1,7 +1,7 @@
-* One conversion of the whole macro at the centre of code `code`.
+* One conversion of the whole macro at `position` (a share of the LSB) in code `code`.
 
 .param tstartwidth = {tclk}
-.param iset = {(code + 0.5) * fullscale / 256}
+.param iset = {(code + position) * fullscale / 256}
 * DONE falls 35.3 (fast) or 37.7 (slow) CLK periods after tstart
 .param tstop = {tstart + 40 * tclk}
 
@@ -11,7 +11,9 @@
 * the final value is set again before the transient, from the operating point;
 * the nodeset keeps that operating point off a false one with the pin far below ground
 iin iin_source 0 dc {iset} pwl(0 0 {trelease} 0 {trelease + 2n} {iset})
-.csparam centre = {code + 0.5}
+.csparam target = {code + position}
+.csparam requested = {code}
+.csparam position = {position}
 .csparam stop = {tstop}
 
 .nodeset v(iin)={vdd / 2}
@@ -22,19 +24,19 @@ iin iin_source 0 dc {iset} pwl(0 0 {trelease} 0 {trelease + 2n} {iset})
 .csparam half = {vdd / 2}
 .csparam supply = {vdd}
 
-* INPUT AT THE CODE CENTRE
+* INPUT AT ITS PLACE IN THE CODE
 * The source's own 10 MOhm takes V(IIN) / 10 MOhm more out of the pin, and the
 * LSB follows the current that reaches IREF. The first guess comes from the
 * released operating point. V(IIN) is still settling after release, so each trial
 * runs to the end of the input window and stops there; a trial that lands the pin
-* current within 0.42 to 0.58 of the intended code's LSB is resumed to the end, and any other
+* current within 0.08 of the intended place in the code's LSB is resumed to the end, and any other
 * moves the source by a secant step, at most four times. The measures sit after
 * the last run, since a .meas would also read the trials.
 .control
 set num_threads=1
 op
 let lsb = i(vref_meter) * share / 256
-let source = centre * lsb - v(iin_source) / @rin[resistance]
+let source = target * lsb - v(iin_source) / @rin[resistance]
 set source_now = "$&source"
 set source_old = "$&source"
 set delivered_old = 0
@@ -49,7 +51,7 @@ while $placed = 0
   meas tran trial_iin_pin avg i(vin_meter) from=$&window_start to=$&window_end
   meas tran trial_iref_pin avg i(vref_meter) from=$&window_start to=$&window_end
   let lsb = trial_iref_pin * share / 256
-  let offset = trial_iin_pin / lsb - centre
+  let offset = trial_iin_pin / lsb - target
   if abs(offset) < 0.08
     set placed = 1
   else
@@ -60,7 +62,7 @@ while $placed = 0
     if slope < 0.2
       let slope = 1
     end
-    let next = $source_now + (centre * lsb - trial_iin_pin) / slope
+    let next = $source_now + (target * lsb - trial_iin_pin) / slope
     set source_old = "$source_now"
     set delivered_old = "$&trial_iin_pin"
     set source_now = "$&next"
@@ -89,9 +91,10 @@ meas tran iin_pin avg i(vin_meter) from=$&window_start to=$&window_end
 meas tran iref_pin avg i(vref_meter) from=$&window_start to=$&window_end
 meas tran viin avg v(iin) from=$&window_start to=$&window_end
 meas tran supply_current avg i(vdd) from=$&window_start to=$&power_end
-* the code the input was placed for, so the post can check that the trials found it
-let requested_code = centre - 0.5
-print requested_code
+* where the input was placed, so the post can check that the trials found it
+let requested_code = requested
+let requested_position = position
+print requested_code requested_position
 let power_mw = -supply_current * supply * 1000
 print power_mw
 let reference_share = share

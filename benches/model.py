@@ -91,7 +91,7 @@ def prepare_folder(folder):
         text = source.read().replace("../cells/", ROOT + "/cells/")
     with open(os.path.join(folder, "macro.inc"), "w") as target:
         target.write(text)
-    for name in ("stimulus.inc", "converter.inc"):
+    for name in ("stimulus.inc", "converter.inc", "loop.inc"):
         with open(os.path.join(BENCHES, name)) as source, open(os.path.join(folder, name), "w") as target:
             target.write(source.read())
 
@@ -129,7 +129,7 @@ def simulate(folder, name, body_path, header, netlist, parameters):
     with open(body_path) as source:
         body = source.read()
     used = body
-    for include in ("converter.inc", "stimulus.inc", "macro.inc"):
+    for include in ("converter.inc", "stimulus.inc", "macro.inc", "loop.inc"):
         # each include names the next
         if include in used:
             with open(os.path.join(folder, include)) as source:

@@ -2,6 +2,7 @@ First conversion 1 us after power-down release
 
 .param mode=1
 .param code=128
+.param position=0.5
 .param trelease=500n
 .param tstart={trelease + 1u}
 

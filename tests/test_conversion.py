@@ -25,6 +25,7 @@ def measures(code, current, reference=REFERENCE, share=1.0, supply=1.8):
     # the deck places its input for the code that the input lies in, unless a test says otherwise
     lsb = reference * share / 256
     values["requested_code"] = repr(float(math.floor(current / lsb) if lsb > 0 else code))
+    values["requested_position"] = "0.5"
     return values
 
 
@@ -130,6 +131,39 @@ class RequestedCode(unittest.TestCase):
     def test_garbled_requested_code_fails(self):
         values = measures(254, 254.5 * FAST_LSB) | {"requested_code": "nan"}
         result = run_script(values)
+        self.assertNotEqual(result.returncode, 0)
+
+
+class RequestedPosition(unittest.TestCase):
+    # a deck that places its input near the top of a code holds it there, not at the centre
+    def placed(self, position, requested="0.85"):
+        return measures(126, (126 + position) * FAST_LSB) | {"requested_position": requested}
+
+    def test_near_the_top_passes(self):
+        for position in (0.76, 0.85, 0.94):
+            result = run_script(self.placed(position))
+            self.assertEqual(result.returncode, 0, (position, result.stderr))
+
+    def test_off_the_place_fails_both_ways(self):
+        for position in (0.5, 0.74, 0.96):
+            result = run_script(self.placed(position))
+            self.assertNotEqual(result.returncode, 0, position)
+            self.assertIn("outside 0.75 to 0.95", result.stderr)
+
+    def test_position_outside_the_lsb_fails(self):
+        for requested in ("1.2", "0", "-0.3"):
+            result = run_script(self.placed(0.85, requested))
+            self.assertNotEqual(result.returncode, 0, requested)
+
+    def test_missing_position_fails(self):
+        values = measures(126, 126.5 * FAST_LSB)
+        del values["requested_position"]
+        with self.assertRaises(conversion.MeasureError):
+            conversion.evaluate(values)
+        self.assertNotEqual(run_script(values).returncode, 0)
+
+    def test_garbled_position_fails(self):
+        result = run_script(self.placed(0.85, "0.85x"))
         self.assertNotEqual(result.returncode, 0)
 
 
