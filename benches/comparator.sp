@@ -41,9 +41,10 @@ vmode mode_src 0 {mode*vdd}
 rmode mode_src mode 1k
 vpd pd_src 0 0
 rpd pd_src pd 1k
-xbias iref mode pd vrefn vrefc ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 ipk1 ipk2 ink1 ink2 ipm1 inm1 vdd vss tonsi_bias
+xbias iref mode pd vrefn vrefc vrefm ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 ipk1 ipk2 ink1 ink2 ipm1 inm1 vdd vss tonsi_bias
 cwbias1 vrefn vss 20f ; wire estimate
 cwbias2 vrefc vss 20f ; wire estimate
+cwbias3 vrefm vss 20f ; wire estimate
 
 * LINE ENDS
 * the lines of the cell P copy end as in the steering leaf; the others in diodes as in their own blocks
@@ -114,7 +115,7 @@ vsink_meter s sink_s 0
 
 * REFERENCE
 * the macro's mirrors with the input dumped; the input source is off
-xmirrors iin mirror_s mode vrefn vrefc ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss tonsi_mirrors
+xmirrors iin mirror_s mode vrefn vrefm ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss tonsi_mirrors
 rin iin vss 10meg
 cin iin vss 1p
 vreference_meter s mirror_s 0

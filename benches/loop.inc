@@ -2,8 +2,8 @@
 * link to s that the benches read. The including deck drives the enables, mode, pd and both pins.
 
 * BLOCKS
-xbias iref mode pd vrefn vrefc ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 ipk1 ipk2 ink1 ink2 ipm1 inm1 vdd vss tonsi_bias
-xmirrors iin mirrors_s mode vrefn vrefc ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss tonsi_mirrors
+xbias iref mode pd vrefn vrefc vrefm ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 ipk1 ipk2 ink1 ink2 ipm1 inm1 vdd vss tonsi_bias
+xmirrors iin mirrors_s mode vrefn vrefm ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss tonsi_mirrors
 xcore inputa inputb cell_p ipc1 ipc2 ipc4 inc1 inc2 inc4 gaf gaf_b gas gas_b gbf gbf_b gbs gbs_b
 + gpf gpf_b gpf_p gpf_pd gps gps_b gps_p gps_pd vdd vss tonsi_core
 xsteering s inputa inputb inputp ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 sa sa_b sk sk_b sb sb_b sp sp_b vdd vss tonsi_steering
@@ -24,3 +24,4 @@ vcellp cell_p inputp 0
 cws s vss 30f
 cwbias1 vrefn vss 20f
 cwbias2 vrefc vss 20f
+cwbias3 vrefm vss 20f

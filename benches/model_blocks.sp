@@ -24,7 +24,7 @@ vmode mode_src 0 {mode*vdd}
 rmode mode_src mode 1k
 vpd pd_src 0 0
 rpd pd_src pd 1k
-xbias iref mode pd vrefn vrefc ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 ipk1 ipk2 ink1 ink2 ipm1 inm1 vdd_bias vss tonsi_bias
+xbias iref mode pd vrefn vrefc vrefm ipc1 ipc2 ipc3 ipc4 inc1 inc2 inc3 inc4 ipk1 ipk2 ink1 ink2 ipm1 inm1 vdd_bias vss tonsi_bias
 
 * LINE LOADS
 * the lines of the other blocks end in diodes as they would inside those blocks
@@ -70,7 +70,7 @@ vsrd_b srd_b_src 0 0
 rsrd_b srd_b_src srd_b 1k
 
 * DUT
-xmirrors iin s mode vrefn vrefc ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss tonsi_mirrors
+xmirrors iin s mode vrefn vrefm ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss tonsi_mirrors
 
 * LOAD
 * s held where a sampling cell holds it, read by vs

@@ -1,4 +1,4 @@
-.subckt tonsi_mirrors iin s mode vrefn vrefc ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss
+.subckt tonsi_mirrors iin s mode vrefn vrefm ipm1 inm1 si si_b sid sid_b sr sr_b srd srd_b vdd vss
 
 * INPUT MIRROR
 * each side holds its lower drain one source-gate drop of its amplifier below vdd, so both lower devices see the same drain
@@ -32,19 +32,19 @@ xin_dump in_dump in_dump vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=
 * each unit matches one of the four in the bias stack
 * units b to d are switched off in slow mode by grounding their cascode gates; they draw nothing there rather than being dumped
 xmodeinv mode vss vss vdd vdd mode_b sky130_fd_sc_hd__inv_1
-xfast_n vrefc mode vrefc_fast vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfast_p vrefc mode_b vrefc_fast vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfast_off vrefc_fast mode_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfast_n vrefm mode vrefm_fast vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfast_p vrefm mode_b vrefm_fast vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfast_off vrefm_fast mode_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefa1 refa vrefn vss vss sky130_fd_pr__nfet_01v8 w=21.8 l=14 nf=2 ad=6.322 as=6.322 pd=44.76 ps=44.76 ; 305 um2 for matching; W/L 1.6 leaves the cascode saturated with s at 0.42 V, ff and 85 C
-xrefa2 ref_out vrefc refa vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrefa2 ref_out vrefm refa vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xrefb1 refb vrefn vss vss sky130_fd_pr__nfet_01v8 w=21.8 l=14 nf=2 ad=6.322 as=6.322 pd=44.76 ps=44.76
-xrefb2 ref_out vrefc_fast refb vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrefb2 ref_out vrefm_fast refb vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xrefc1 refc vrefn vss vss sky130_fd_pr__nfet_01v8 w=21.8 l=14 nf=2 ad=6.322 as=6.322 pd=44.76 ps=44.76
-xrefc2 ref_out vrefc_fast refc vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrefc2 ref_out vrefm_fast refc vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xrefd1 refd vrefn vss vss sky130_fd_pr__nfet_01v8 w=21.8 l=14 nf=2 ad=6.322 as=6.322 pd=44.76 ps=44.76
-xrefd2 ref_out vrefc_fast refd vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xrefd2 ref_out vrefm_fast refd vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 c_vrefn vrefn vss 20f ; wire estimate
-c_vrefc vrefc vss 20f ; wire estimate
+c_vrefm vrefm vss 20f ; wire estimate
 c_ref_out ref_out vss 10f ; wire estimate
 c_in_out in_out vss 10f ; wire estimate
 

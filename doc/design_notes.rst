@@ -783,3 +783,88 @@ misses at 11 of 52 conversions:
 
 Every other code is within the rows' bounds, and the model is within 1 LSB of the transistors
 at every code but 0 at ff_hot in both modes.
+
+Bias lines kicked by the reference's steering
+---------------------------------------------
+
+At ff_hot, fast mode, an input 0.15 LSB below the 127/128 transition read 128 (``signoff sim
+signoff/tonsi.toml convert --corner ff_hot --at code=126 --at position=0.85`` on the cells of
+f3a74b0, core extracted): P gave out more than A and B had sampled, and the first decision came
+out 1. The doubling bench had passed at 74.7 nA because it fed every bias line of the core from an
+ideal 5 uA source with 1 pF to ground. The doubling bench now runs the core in the converter's
+loop (``benches/loop.inc``: the bias tree fed from IREF, both mirrors, the steering, the
+comparator and the drivers, with 0 V meters on the links to S), with the controller's enables for
+the first two periods of a conversion, and reads what A and B take from P in the second. On
+f3a74b0 it read 176 nA at tt and 358 nA at ff_hot (schematic core, gear and reltol=1e-5).
+
+The cause was the cascode gate vrefc. It was shared by the reference mirror's output units, the
+reference stack and every sub-unit of the bias tree, and the mirror's output steps by 0.3 to
+0.54 V each time it is steered between S and its dump. Over the windows' closes vrefc spread by
+11.5 mV at tt and 25 mV at ff_hot, vrefn by 0.3 and 0.7 mV through the stack, and the core's
+lines by 0.3 to 1.5 mV (probes in a scratch copy of the bench). The mend, each step judged in the
+bench at ff_hot:
+
+- The mirror takes its cascode gate from a leg of its own, vrefm: vrefc's spread fell to 0.6 mV,
+  but vrefm moved by 26 mV and still reached vrefn (0.65 mV) through the mirror's lower units;
+  217 nA. With vrefm fed from an ideal source instead, vrefn went quiet (scratch run).
+- The vrefm leg runs eight copies of the cascode diode and its source (20 uA): vrefm's spread
+  fell to 0.3 mV and vrefn's to 0.08 mV; 194 nA.
+- Ideal nodes in scratch copies then showed that the cells kick their own lines: with vrefn,
+  vrefm and the PMOS master's two gates all ideal the error stayed near 190 nA at 0 uA, lines
+  from ideal sources at the tree's own currents (4 % above 5 uA at ff_hot) read as lines at
+  5 uA, and taking away the ideal sources' 1 pF gave the 190 nA back. Each of the six core lines
+  now carries about 1 pF of its own type's gate, and 10 pF on inc1 alone (ideal) brought 0 uA
+  from 133 to 11 nA. S's step into phase 4 lifts the drains of A's and B's bias sources by 30 mV,
+  their regulation brings them back over about 25 ns, and the drain-gate capacitance leaves
+  inc1 50 to 100 uV low while P samples.
+- Four pfet_01v8 of 24/20 um on inc1 held it as the ideal 10 pF did, but the line then took more
+  than 1 us to settle after power-down release: the wake at ss_cold read code 3 as 0 and the
+  conversion at 126.85 LSB at ff_hot read 82. Not kept.
+- inc1 runs at 20 uA into a diode four times as wide, with 16 sub-units of which 4 stay in slow
+  mode: 133 to 110 nA at 0 uA, and the conversion at 126.85 LSB at ff_hot reads 126.
+
+Over 126.1 to 129.85 LSB in quarter steps at ff_hot every input reads its ideal code except
+129.1 and 129.35, which read 128 (``signoff sim signoff/tonsi.toml convert --corner ff_hot --at
+code=126,127,128,129 --at position=0.1,0.35,0.6,0.85``, core extracted). The doubling bench's
+figures at each corner are in the datasheet; at ff_hot it still misses, see the next note.
+
+Doubling at ff_hot in the loop
+------------------------------
+
+With the bias lines mended the bench reads +110 nA at 0 uA and -100 nA at 40 uA at ff_hot
+(A + B less P, core extracted; tt and ss_cold are inside 80 nA). The two ends have different causes:
+
+- At 0 uA what P takes in phase 4 is about 90 nA below what A and B sampled: the bias sources'
+  drains and inc1 are still recovering from S's step when P's window closes. Ideal 10 pF on all
+  six lines left -4 nA here.
+- At 40 uA P gives out about 186 nA more than it took (0.23 % of its current): S falls by 0.5 V
+  from P's sampling level to A's, and at 85 C P's memory has 0.32 V across it, near its
+  saturation voltage, so the 1.2 mV by which its drain amplifier lets the drain move is enough.
+  The schematic core reads 81.7 nA at 0 uA and -76.5 nA at 40 uA (``signoff sim
+  signoff/tonsi.toml doubling --corner ff_hot --schematic``), so the layout's coupling adds
+  about 25 nA at each end.
+
+Attempts: the 10 pF ideal capacitors on every line (-87 nA at 40 uA, so lines alone cannot close
+it), P's amplifier load at 12/1.5 um (no change at ff_hot, schematic core, with the 24/20 um
+capacitors on inc1 in both: 54 to -64 nA against 54 to -62), and inc1's line at four times its current (kept, above). The row stays listed with
+its best figure; P's drain regulation at 85 C is the next place to work, and the earlier
+attempts on it (slow mode, above) lost the cascode's room at ss_cold.
+
+Loop benches and their simulator settings
+-----------------------------------------
+
+The doubling bench in the loop took 770 CPU seconds at tt with gear and reltol=1e-5. Trapezoidal
+integration with reltol=1e-4 and KLU gave every point within 4 nA of that in 300 s (scratch
+copies, tt, schematic core), and gear with 1e-4 and trapezoidal with 1e-5 lay between; the loop
+benches use trapezoidal integration with 1e-4. Three traps met on the way:
+
+- A window that closes at 0.45 of the CLK period in phase 1 takes in the comparator's strobe,
+  which moves P's output by several hundred nA for a nanosecond; phase 1 is read from 0.35 to
+  0.40 of the period.
+- The first operating point at ss_cold settled with the input pin below ground and the input
+  mirror off, so A and B sampled 6 uA at a 40 uA input; the loop benches now give the same
+  ``.nodeset`` on the pin as the converter decks.
+- At ss_cold P's cascode leaves saturation in phase 1 when P holds 60 or 80 uA (the known margin
+  in ``make headroom``), so P gives the comparator 0.9 to 2.7 uA less there; far from the
+  reference that moves no decision, and the row reads what A and B take in phases 2 and 3. The
+  bench prints the phase-1 error of every point beside it.

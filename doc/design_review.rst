@@ -304,3 +304,9 @@ of the specification existed, with conversions and seeds that the benches do not
      - minor
      - The row is removed.
      - ``signoff/pending``.
+   * - T6
+     - At ff_hot an input just below the 127/128 transition read 128; the doubling bench's ideal
+       bias lines hid it.
+     - blocking
+     - Own cascode-gate leg for the reference mirror; line hold capacitors; inc1 at 20 uA.
+     - ``doubling``, ``msb_transition``.
