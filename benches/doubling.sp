@@ -96,8 +96,8 @@ rsr sr_source sr_en 1k
 * CONVERTER
 .include loop.inc
 
-* reltol 1e-5, because the default leaves tens of nanoamperes of numerical error in the held currents;
-* gear, because trapezoidal integration rings in the 0 V meters
+* reltol 1e-4: the default leaves tens of nanoamperes of numerical error in the held currents, and
+* gear with 1e-5 moved no point by more than 4 nA
 .options reltol=1e-4 klu
 .tran {tclk/1000} {47*tclk} 0 {tclk/100}
 .save i(vmirrors) i(vcellp) v(s)

@@ -71,8 +71,9 @@ rsr sr_source sr_en 1k
 * CONVERTER
 .include loop.inc
 
-* reltol 1e-4: the default leaves tens of nanoamperes of numerical error in the held currents
-.options reltol=1e-4 klu
+* reltol 1e-4: the default leaves tens of nanoamperes of numerical error in the held currents.
+* KLU is left out: its gmin stepping has failed at ss_cold, which voids the codes runs.
+.options reltol=1e-4
 .tran {tclk/1000} {24.5*tclk} 0 {tclk/100}
 .save i(vmirrors) i(vcellp)
 
