@@ -5,6 +5,13 @@ Doubling error of the memory cells in the converter's loop, lean run for the mod
 .param fullscale={mode > 0.5 ? 40u : 10u}
 .param tedge=200p
 
+* POINTS
+* As the doubling bench, with a warm-up pair at full scale and three points.
+.param bit0=1
+.param bit1=0
+.param bit2=1
+.param bit3=1
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -23,11 +30,10 @@ cref iref_source 0 1p
 vref_meter iref_source iref 0
 
 * INPUT
-* a period at full scale, then 0, 1/4, 1/2, 3/4 and full scale, each drawn out of the pin and
-* changed while the input mirror is dumped
-iin iin_source 0 pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} 0 {7.5*tclk} 0 {7.5*tclk+1n} {0.25*fullscale}
-+ {11.5*tclk} {0.25*fullscale} {11.5*tclk+1n} {0.5*fullscale} {15.5*tclk} {0.5*fullscale} {15.5*tclk+1n} {0.75*fullscale}
-+ {19.5*tclk} {0.75*fullscale} {19.5*tclk+1n} {fullscale})
+* full scale, then 0, half and full scale, drawn out of the pin and changed while the input
+* mirror is dumped
+iin iin_source 0 pwl(0 {fullscale} {3.5*tclk} {fullscale} {3.5*tclk+1n} 0 {11.5*tclk} 0 {11.5*tclk+1n} {0.5*fullscale}
++ {19.5*tclk} {0.5*fullscale} {19.5*tclk+1n} {fullscale})
 rin iin_source 0 10meg
 cin iin_source 0 1p
 vin_meter iin iin_source 0
@@ -35,7 +41,7 @@ vin_meter iin iin_source 0
 .nodeset v(iin)={vdd/2}
 
 * ENABLES
-* Every period follows the controller's decode for the first period of a conversion.
+* Each pair of periods follows the controller's decode for the first two periods of a conversion.
 * Gates close while CLK is high, steering changes after the rising edge, and every switch-off comes
 * 1 ns after the switch-on it pairs with. Each enable reaches its driver through 1 kOhm.
 vgaf gaf_source vss pwl(0 0 {0.2n} 0 {0.2n+tedge} {vdd*mode} {0.45*tclk} {vdd*mode} {0.45*tclk+tedge} 0 {tclk+0.2n} 0 {tclk+0.2n+tedge} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+tedge} 0 {4*tclk} 0) r=0
@@ -46,9 +52,9 @@ vgbf gbf_source vss pwl(0 0 {0.2n} 0 {0.2n+tedge} {vdd*mode} {0.45*tclk} {vdd*mo
 rgbf gbf_source gbf_en 1k
 vgbs gbs_source vss pwl(0 0 {0.2n} 0 {0.2n+tedge} {vdd*(1-mode)} {0.45*tclk} {vdd*(1-mode)} {0.45*tclk+tedge} 0 {tclk+0.2n} 0 {tclk+0.2n+tedge} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+tedge} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+tedge} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+tedge} 0 {4*tclk} 0) r=0
 rgbs gbs_source gbs_en 1k
-vgpf gpf_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+tedge} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+tedge} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+tedge} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+tedge} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+tedge} {vdd*mode} {3.45*tclk} {vdd*mode} {3.45*tclk+tedge} 0 {4*tclk} 0) r=0
+vgpf gpf_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+tedge} {vdd*mode} {1.45*tclk} {vdd*mode} {1.45*tclk+tedge} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+tedge} {vdd*mode} {2.45*tclk} {vdd*mode} {2.45*tclk+tedge} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+tedge} {vdd*mode} {3.45*tclk} {vdd*mode} {3.45*tclk+tedge} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+tedge} {vdd*mode} {7.45*tclk} {vdd*mode} {7.45*tclk+tedge} 0 {8*tclk} 0) r=0
 rgpf gpf_source gpf_en 1k
-vgps gps_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+tedge} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+tedge} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+tedge} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+tedge} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+tedge} {vdd*(1-mode)} {3.45*tclk} {vdd*(1-mode)} {3.45*tclk+tedge} 0 {4*tclk} 0) r=0
+vgps gps_source vss pwl(0 0 {tclk+0.2n} 0 {tclk+0.2n+tedge} {vdd*(1-mode)} {1.45*tclk} {vdd*(1-mode)} {1.45*tclk+tedge} 0 {2*tclk+0.2n} 0 {2*tclk+0.2n+tedge} {vdd*(1-mode)} {2.45*tclk} {vdd*(1-mode)} {2.45*tclk+tedge} 0 {3*tclk+0.2n} 0 {3*tclk+0.2n+tedge} {vdd*(1-mode)} {3.45*tclk} {vdd*(1-mode)} {3.45*tclk+tedge} 0 {7*tclk+0.2n} 0 {7*tclk+0.2n+tedge} {vdd*(1-mode)} {7.45*tclk} {vdd*(1-mode)} {7.45*tclk+tedge} 0 {8*tclk} 0) r=0
 rgps gps_source gps_en 1k
 vsa sa_source vss pwl(0 {vdd} {1.3n} {vdd} {1.3n+tedge} 0 {tclk+0.3n} 0 {tclk+0.3n+tedge} {vdd} {2*tclk+1.3n} {vdd} {2*tclk+1.3n+tedge} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+tedge} {vdd} {4*tclk} {vdd}) r=0
 rsa sa_source sa_en 1k
@@ -56,16 +62,23 @@ vsk sk_source vss pwl(0 0 {2*tclk+0.3n} 0 {2*tclk+0.3n+tedge} {vdd} {3*tclk+1.3n
 rsk sk_source sk_en 1k
 vsb sb_source vss pwl(0 {vdd} {1.3n} {vdd} {1.3n+tedge} 0 {2*tclk+0.3n} 0 {2*tclk+0.3n+tedge} {vdd} {4*tclk} {vdd}) r=0
 rsb sb_source sb_en 1k
-vsp sp_source vss pwl(0 {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+tedge} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+tedge} {vdd} {4*tclk} {vdd}) r=0
+vsp sp_source vss pwl(0 {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+tedge} 0 {3*tclk+0.3n} 0 {3*tclk+0.3n+tedge} {vdd} {8*tclk} {vdd}) r=0
 rsp sp_source sp_en 1k
-vsi si_source vss pwl(0 0 {tclk+0.3n} 0 {tclk+0.3n+tedge} {vdd} {3*tclk+1.3n} {vdd} {3*tclk+1.3n+tedge} 0 {4*tclk} 0) r=0
+vsi si_source vss pwl(0 0 {tclk+0.3n} 0 {tclk+0.3n+tedge} {vdd} {3*tclk+1.3n} {vdd} {3*tclk+1.3n+tedge} 0 {8*tclk} 0) r=0
 rsi si_source si_en 1k
 vsc sc_source vss pwl(0 0 {0.3n} 0 {0.3n+tedge} {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+tedge} 0 {4*tclk} 0) r=0
 rsc sc_source sc_en 1k
 vst st_source vss pwl(0 0 {0.45*tclk} 0 {0.45*tclk+tedge} {vdd} {1.45*tclk} {vdd} {1.45*tclk+tedge} 0 {4*tclk} 0) r=0
 rst st_source st_en 1k
-* the reference is on s in phase 1 only
-vsr sr_source vss pwl(0 0 {0.3n} 0 {0.3n+tedge} {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+tedge} 0 {4*tclk} 0) r=0
+* the reference is on s in phase 1 and, after a decision of 1, in phases 2 and 3
+vsr sr_source vss pwl(0 0 {0.3n} 0 {0.3n+tedge} {vdd} {tclk+1.3n} {vdd} {tclk+1.3n+tedge} 0
++ {4*tclk+0.3n} 0 {4*tclk+0.3n+tedge} {vdd} {(5+2*bit0)*tclk+1.3n} {vdd} {(5+2*bit0)*tclk+1.3n+tedge} 0
++ {8*tclk+0.3n} 0 {8*tclk+0.3n+tedge} {vdd} {9*tclk+1.3n} {vdd} {9*tclk+1.3n+tedge} 0
++ {12*tclk+0.3n} 0 {12*tclk+0.3n+tedge} {vdd} {(13+2*bit1)*tclk+1.3n} {vdd} {(13+2*bit1)*tclk+1.3n+tedge} 0
++ {16*tclk+0.3n} 0 {16*tclk+0.3n+tedge} {vdd} {17*tclk+1.3n} {vdd} {17*tclk+1.3n+tedge} 0
++ {20*tclk+0.3n} 0 {20*tclk+0.3n+tedge} {vdd} {(21+2*bit2)*tclk+1.3n} {vdd} {(21+2*bit2)*tclk+1.3n+tedge} 0
++ {24*tclk+0.3n} 0 {24*tclk+0.3n+tedge} {vdd} {25*tclk+1.3n} {vdd} {25*tclk+1.3n+tedge} 0
++ {28*tclk+0.3n} 0 {28*tclk+0.3n+tedge} {vdd} {(29+2*bit3)*tclk+1.3n} {vdd} {(29+2*bit3)*tclk+1.3n+tedge} 0)
 rsr sr_source sr_en 1k
 
 * CONVERTER
@@ -74,37 +87,31 @@ rsr sr_source sr_en 1k
 * reltol 1e-4: the default leaves tens of nanoamperes of numerical error in the held currents.
 * KLU is left out: its gmin stepping has failed at ss_cold, which voids the codes runs.
 .options reltol=1e-4
-.tran {tclk/1000} {24.5*tclk} 0 {tclk/100}
+.tran {tclk/1000} {31*tclk} 0 {tclk/100}
 .save i(vmirrors) i(vcellp)
 
 * MEASURES
-* A and B sample the input mirror's output in phases 2 and 3, and P gives out their sum in
-* phase 1 of the next period, to the comparator and the reference, read before the strobe
-.meas tran point1_sample_a avg i(vmirrors) from={5.4*tclk} to={5.45*tclk}
-.meas tran point1_sample_b avg i(vmirrors) from={6.4*tclk} to={6.45*tclk}
-.meas tran point1_output avg i(vcellp) from={8.35*tclk} to={8.4*tclk}
+* A and B sample the input mirror's output in phases 2 and 3 of the first period, and the error is
+* their sum less what A and B take from P in phases 2 and 3 of the next. Phase 1 is not read: at
+* ss_cold P's cascode leaves saturation there at 60 uA and more, which moves no decision.
+.meas tran point1_sample_a avg i(vmirrors) from={9.4*tclk} to={9.45*tclk}
+.meas tran point1_sample_b avg i(vmirrors) from={10.4*tclk} to={10.45*tclk}
+.meas tran point1_output2 avg i(vcellp) from={13.4*tclk} to={13.45*tclk}
+.meas tran point1_output3 avg i(vcellp) from={14.4*tclk} to={14.45*tclk}
 .meas tran point1_sum_ua param='(point1_sample_a+point1_sample_b)*1e6'
-.meas tran point1_error_na param='(point1_sample_a+point1_sample_b-point1_output)*1e9'
-.meas tran point2_sample_a avg i(vmirrors) from={9.4*tclk} to={9.45*tclk}
-.meas tran point2_sample_b avg i(vmirrors) from={10.4*tclk} to={10.45*tclk}
-.meas tran point2_output avg i(vcellp) from={12.35*tclk} to={12.4*tclk}
+.meas tran point1_error_na param='(point1_sample_a+point1_sample_b-(point1_output2+point1_output3)/2)*1e9'
+.meas tran point2_sample_a avg i(vmirrors) from={17.4*tclk} to={17.45*tclk}
+.meas tran point2_sample_b avg i(vmirrors) from={18.4*tclk} to={18.45*tclk}
+.meas tran point2_output2 avg i(vcellp) from={21.4*tclk} to={21.45*tclk}
+.meas tran point2_output3 avg i(vcellp) from={22.4*tclk} to={22.45*tclk}
 .meas tran point2_sum_ua param='(point2_sample_a+point2_sample_b)*1e6'
-.meas tran point2_error_na param='(point2_sample_a+point2_sample_b-point2_output)*1e9'
-.meas tran point3_sample_a avg i(vmirrors) from={13.4*tclk} to={13.45*tclk}
-.meas tran point3_sample_b avg i(vmirrors) from={14.4*tclk} to={14.45*tclk}
-.meas tran point3_output avg i(vcellp) from={16.35*tclk} to={16.4*tclk}
+.meas tran point2_error_na param='(point2_sample_a+point2_sample_b-(point2_output2+point2_output3)/2)*1e9'
+.meas tran point3_sample_a avg i(vmirrors) from={25.4*tclk} to={25.45*tclk}
+.meas tran point3_sample_b avg i(vmirrors) from={26.4*tclk} to={26.45*tclk}
+.meas tran point3_output2 avg i(vcellp) from={29.4*tclk} to={29.45*tclk}
+.meas tran point3_output3 avg i(vcellp) from={30.4*tclk} to={30.45*tclk}
 .meas tran point3_sum_ua param='(point3_sample_a+point3_sample_b)*1e6'
-.meas tran point3_error_na param='(point3_sample_a+point3_sample_b-point3_output)*1e9'
-.meas tran point4_sample_a avg i(vmirrors) from={17.4*tclk} to={17.45*tclk}
-.meas tran point4_sample_b avg i(vmirrors) from={18.4*tclk} to={18.45*tclk}
-.meas tran point4_output avg i(vcellp) from={20.35*tclk} to={20.4*tclk}
-.meas tran point4_sum_ua param='(point4_sample_a+point4_sample_b)*1e6'
-.meas tran point4_error_na param='(point4_sample_a+point4_sample_b-point4_output)*1e9'
-.meas tran point5_sample_a avg i(vmirrors) from={21.4*tclk} to={21.45*tclk}
-.meas tran point5_sample_b avg i(vmirrors) from={22.4*tclk} to={22.45*tclk}
-.meas tran point5_output avg i(vcellp) from={24.35*tclk} to={24.4*tclk}
-.meas tran point5_sum_ua param='(point5_sample_a+point5_sample_b)*1e6'
-.meas tran point5_error_na param='(point5_sample_a+point5_sample_b-point5_output)*1e9'
+.meas tran point3_error_na param='(point3_sample_a+point3_sample_b-(point3_output2+point3_output3)/2)*1e9'
 
 .control
 set num_threads=1

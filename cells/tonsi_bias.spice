@@ -117,40 +117,14 @@ xipm1_off ipm1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 
 * SUNK LINES
 * every sunk line has its own four sub-units, so slow mode keeps exactly one of four
-* inc1 runs at four times the other lines, into a diode four times as wide, so the gate line of A's and
-* B's bias sources recovers four times faster from the kick of s's step into phase 4
-xinc1_00a inc1_00 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_00b inc1 vrefc inc1_00 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_01a inc1_01 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_01b inc1 vrefc inc1_01 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_02a inc1_02 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_02b inc1 vrefc inc1_02 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_03a inc1_03 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_03b inc1 vrefc inc1_03 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_04a inc1_04 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_04b inc1 vrefc_fast inc1_04 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_05a inc1_05 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_05b inc1 vrefc_fast inc1_05 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_06a inc1_06 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_06b inc1 vrefc_fast inc1_06 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_07a inc1_07 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_07b inc1 vrefc_fast inc1_07 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_08a inc1_08 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_08b inc1 vrefc_fast inc1_08 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_09a inc1_09 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_09b inc1 vrefc_fast inc1_09 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_10a inc1_10 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_10b inc1 vrefc_fast inc1_10 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_11a inc1_11 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_11b inc1 vrefc_fast inc1_11 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_12a inc1_12 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_12b inc1 vrefc_fast inc1_12 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_13a inc1_13 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_13b inc1 vrefc_fast inc1_13 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_14a inc1_14 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_14b inc1 vrefc_fast inc1_14 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xinc1_15a inc1_15 vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
-xinc1_15b inc1 vrefc_fast inc1_15 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xinc1a1 inc1a vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+xinc1a2 inc1 vrefc inc1a vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xinc1b1 inc1b vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+xinc1b2 inc1 vrefc_fast inc1b vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xinc1c1 inc1c vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+xinc1c2 inc1 vrefc_fast inc1c vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xinc1d1 inc1d vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
+xinc1d2 inc1 vrefc_fast inc1d vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xinc1_off inc1 pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinc2a1 inc2a vrefn vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=8 ad=0.5307 as=0.5307 pd=4.24 ps=4.24
 xinc2a2 inc2 vrefc inc2a vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78

@@ -6,8 +6,8 @@ xdiodeipc1 ipc1 ipc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.5
 xdiodeipc2 ipc2 ipc2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16   ; wide, so that the amplifier load it mirrors keeps a low saturation voltage
 xdiodeipc3 ipc3 ipc3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiodeipc4 ipc4 ipc4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inc1 A and B bias (20 uA), inc2 A and B amplifiers, inc3 parking level, inc4 bias amplifier of P
-xdiodeinc1 inc1 inc1 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=66.64 ps=66.64   ; 20 uA at W/L 32, the others' density, keeps the line above 0.45 V at 1.7 V and -40 C
+* inc1 A and B bias, inc2 A and B amplifiers, inc3 parking level, inc4 bias amplifier of P
+xdiodeinc1 inc1 inc1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16   ; W/L 8 keeps the line above 0.45 V at 1.7 V and -40 C
 xdiodeinc2 inc2 inc2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdiodeinc3 inc3 inc3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xdiodeinc4 inc4 inc4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -17,7 +17,7 @@ xdiodeinc4 inc4 inc4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.3
 * swings with s, and its gate on a line that only its diode holds. About 1 pF on each line divides
 * such a kick; the hold devices are the lines' own types, so each takes its charge only past the
 * threshold after power-down. More on inc1 held it better but kept the line from settling within
-* the 1 us wake, so inc1 runs at a higher current instead.
+* the 1 us wake.
 xholdipc1 vss ipc1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xholdipc2 vss ipc2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xholdipc4 vss ipc4 vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32

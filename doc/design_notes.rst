@@ -794,8 +794,9 @@ out 1. The doubling bench had passed at 74.7 nA because it fed every bias line o
 ideal 5 uA source with 1 pF to ground. The doubling bench now runs the core in the converter's
 loop (``benches/loop.inc``: the bias tree fed from IREF, both mirrors, the steering, the
 comparator and the drivers, with 0 V meters on the links to S), with the controller's enables for
-the first two periods of a conversion, and reads what A and B take from P in the second. On
-f3a74b0 it read 176 nA at tt and 358 nA at ff_hot (schematic core, gear and reltol=1e-5).
+the first two periods of a conversion, and reads what A and B take from P in the second. On the
+cells of f3a74b0 what A and B took was off by 176 nA at tt and 251 nA at ff_hot, and P's phase-1
+output by up to 358 nA at ff_hot (schematic core, gear and reltol=1e-5).
 
 The cause was the cascode gate vrefc. It was shared by the reference mirror's output units, the
 reference stack and every sub-unit of the bias tree, and the mirror's output steps by 0.3 to
@@ -812,27 +813,33 @@ bench at ff_hot:
 - Ideal nodes in scratch copies then showed that the cells kick their own lines: with vrefn,
   vrefm and the PMOS master's two gates all ideal the error stayed near 190 nA at 0 uA, lines
   from ideal sources at the tree's own currents (4 % above 5 uA at ff_hot) read as lines at
-  5 uA, and taking away the ideal sources' 1 pF gave the 190 nA back. Each of the six core lines
-  now carries about 1 pF of its own type's gate, and 10 pF on inc1 alone (ideal) brought 0 uA
-  from 133 to 11 nA. S's step into phase 4 lifts the drains of A's and B's bias sources by 30 mV,
-  their regulation brings them back over about 25 ns, and the drain-gate capacitance leaves
-  inc1 50 to 100 uV low while P samples.
+  5 uA, and taking away the ideal sources' 1 pF gave the 190 nA back. S's step into phase 4 lifts
+  the drains of A's and B's bias sources by 30 mV, their regulation brings them back over about
+  25 ns, and the drain-gate capacitance leaves inc1 50 to 100 uV low while P samples; 10 pF on
+  inc1 alone (ideal) brought 0 uA from 133 to 11 nA.
+- Each of the six core lines now carries about 1 pF of its own type's gate (inc1's 0.5 pF grew to
+  1 pF): 194 to 133 nA at 0 uA at ff_hot, 98 to 66 nA at tt.
 - Four pfet_01v8 of 24/20 um on inc1 held it as the ideal 10 pF did, but the line then took more
   than 1 us to settle after power-down release: the wake at ss_cold read code 3 as 0 and the
   conversion at 126.85 LSB at ff_hot read 82. Not kept.
-- inc1 runs at 20 uA into a diode four times as wide, with 16 sub-units of which 4 stay in slow
-  mode: 133 to 110 nA at 0 uA, and the conversion at 126.85 LSB at ff_hot reads 126.
+- inc1 at 20 uA into a diode four times as wide moved the whole curve rather than narrowing it:
+  133 to 110 nA at 0 uA but -79 to -100 nA at 40 uA at ff_hot, fast mode, and 15 to 30 nA more
+  negative at every point in slow mode, where the codes at ff_hot then read 2 LSB high (first
+  clean-clone run of this work, stopped once the codes runs had shown it). Not kept.
 
-Over 126.1 to 129.85 LSB in quarter steps at ff_hot every input reads its ideal code except
-129.1 and 129.35, which read 128 (``signoff sim signoff/tonsi.toml convert --corner ff_hot --at
-code=126,127,128,129 --at position=0.1,0.35,0.6,0.85``, core extracted). The doubling bench's
-figures at each corner are in the datasheet; at ff_hot it still misses, see the next note.
+In the kept state the conversion at 126.85 LSB reads 126 at tt and ff_hot and 127 at ss_cold, and
+over 126.1 to 128.85 LSB in quarter steps at ff_hot every input reads its ideal code or the one
+below: 126.1, 127.1 and 128.1 read 125, 126 and 127, so each transition lies 0.1 to 0.35 LSB late
+(``signoff sim signoff/tonsi.toml convert --corner ff_hot --at code=126,127,128 --at
+position=0.1,0.35,0.6,0.85``, core extracted). The doubling bench's figures at each corner are
+in the datasheet; at ff_hot it still misses, see the next note.
 
 Doubling at ff_hot in the loop
 ------------------------------
 
-With the bias lines mended the bench reads +110 nA at 0 uA and -100 nA at 40 uA at ff_hot
-(A + B less P, core extracted; tt and ss_cold are inside 80 nA). The two ends have different causes:
+With the bias lines mended the bench reads 133 nA at 0 uA and -79 nA at 40 uA at ff_hot
+(A + B less P, core extracted; 66 nA at tt and 21 nA at ss_cold). The two ends have different
+causes, seen in a scratch run with ideal 1 pF lines:
 
 - At 0 uA what P takes in phase 4 is about 90 nA below what A and B sampled: the bias sources'
   drains and inc1 are still recovering from S's step when P's window closes. Ideal 10 pF on all
@@ -840,15 +847,16 @@ With the bias lines mended the bench reads +110 nA at 0 uA and -100 nA at 40 uA 
 - At 40 uA P gives out about 186 nA more than it took (0.23 % of its current): S falls by 0.5 V
   from P's sampling level to A's, and at 85 C P's memory has 0.32 V across it, near its
   saturation voltage, so the 1.2 mV by which its drain amplifier lets the drain move is enough.
-  The schematic core reads 81.7 nA at 0 uA and -76.5 nA at 40 uA (``signoff sim
-  signoff/tonsi.toml doubling --corner ff_hot --schematic``), so the layout's coupling adds
-  about 25 nA at each end.
 
-Attempts: the 10 pF ideal capacitors on every line (-87 nA at 40 uA, so lines alone cannot close
-it), P's amplifier load at 12/1.5 um (no change at ff_hot, schematic core, with the 24/20 um
-capacitors on inc1 in both: 54 to -64 nA against 54 to -62), and inc1's line at four times its current (kept, above). The row stays listed with
-its best figure; P's drain regulation at 85 C is the next place to work, and the earlier
-attempts on it (slow mode, above) lost the cascode's room at ss_cold.
+The schematic core reads 102.5 nA at 0 uA and -69.5 nA at 40 uA (``signoff sim
+signoff/tonsi.toml doubling --corner ff_hot --schematic``), so the layout's coupling adds about
+30 nA at 0 uA. Attempts: the 10 pF ideal capacitors on every line (-87 nA at 40 uA, so the lines
+alone cannot close it), four 24/20 um capacitors on inc1 and inc1 at 20 uA (above, neither kept),
+and P's amplifier load at 12/1.5 um (no change at ff_hot, schematic core, with the 24/20 um
+capacitors on inc1 in both: 54 to -64 nA against 54 to -62). The row stays listed with its best
+figure; A's and B's bias regulation after S's step and P's drain regulation at 85 C are the next
+places to work, and the earlier attempts on P's drain (slow mode, above) lost the cascode's room
+at ss_cold.
 
 Loop benches and their simulator settings
 -----------------------------------------
@@ -868,3 +876,10 @@ benches use trapezoidal integration with 1e-4. Three traps met on the way:
   in ``make headroom``), so P gives the comparator 0.9 to 2.7 uA less there; far from the
   reference that moves no decision, and the row reads what A and B take in phases 2 and 3. The
   bench prints the phase-1 error of every point beside it.
+- The model's lean deck first read P in phase 1 of the next period, so at ss_cold, fast mode, the
+  model took that loss as P's doubling error and read codes 127, 191 and 254 as 120, 186 and 241
+  while the transistors read them exactly (first clean-clone run of this work). The lean deck
+  now runs pairs of periods as the doubling bench does, at 0, 20 and 40 uA, and reads what A and
+  B take; the model then reads code 254 at ss_cold exactly (``signoff sim signoff/tonsi.toml
+  codes --corner ss_cold --at mode=1 --at code=254``). Its block runs take about 350 CPU seconds
+  against 82 before.
