@@ -858,6 +858,29 @@ figure; A's and B's bias regulation after S's step and P's drain regulation at 8
 places to work, and the earlier attempts on P's drain (slow mode, above) lost the cascode's room
 at ss_cold.
 
+The model's first doubling point at ff_hot
+------------------------------------------
+
+In the clean-clone run of 79fbe81 the model read code 1 as 0 at ff_hot in fast mode where the
+transistors read 2 (``model_agreement``, 2 LSB against 1); every other code at every corner in
+both modes agreed within 1 LSB. The lean deck's first point there is +133 nA at 1.04 uA (A + B
+less P in pairs of periods after a full-scale warm-up pair), so the model's small residues lose
+almost an LSB at each doubling, while the converter, which converts 1 us after release, reads its
+small inputs high. Three lean decks were tried in scratch copies of the codes runs (core
+extracted), each judged by running the model again on the same inputs with the point changed:
+
+- The input at zero from the start, so that the first point follows a zero warm-up pair and is
+  read 0.5 to 1 us after the start: -62.5 nA at ff_hot, and the model read code 1 as 1 there, but
+  -274.5 nA at ss_cold, where the model read code 1 as 3 against 1 on transistors. Not kept.
+- A full-scale pair, then a zero pair, then the point: +121.6 nA at ff_hot, no better.
+- The input at zero from the start with two zero pairs before the point, read 1 to 1.5 us after
+  the start: +122.6 nA at ff_hot, 51.2 nA at tt and 1.1 nA at ss_cold.
+
+So the point follows the time since the start rather than the pair before it: at ff_hot the
+small-current doubling error moves by about 185 nA between 0.5 and 1.5 us after the deck's start
+from its operating point, while the codes runs start from power-down and convert from 1 us after
+release. What drifts is not traced yet; the deck is kept as it was and the row is listed.
+
 Loop benches and their simulator settings
 -----------------------------------------
 

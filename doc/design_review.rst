@@ -308,5 +308,6 @@ of the specification existed, with conversions and seeds that the benches do not
      - At ff_hot an input just below the 127/128 transition read 128; the doubling bench's ideal
        bias lines hid it.
      - blocking
-     - Own cascode-gate leg for the reference mirror; line hold capacitors; inc1 at 20 uA.
+     - Own cascode-gate leg for the reference mirror; 1 pF holds on the core's lines. ff_hot
+       still misses (pending).
      - ``doubling``, ``msb_transition``.
