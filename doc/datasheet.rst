@@ -172,7 +172,7 @@ Results
 
 The tables below hold every row of the specification and the project's own rows at every
 corner, from the whole ``signoff run`` of both configurations in a clean-clone ``.ci/run``
-(commit 18afdbd; 2876 s for the converter, 111 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
+(commit 3076973; 6443 s for the converter, 258 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
 85 C). A row's figure at a corner is its worst over the row's codes. Rows under mismatch are
 taken at tt over fixed seeds. Every bench that holds the memory core simulates the drawn core
 extracted with capacitance only; signoff still prints those rows as schematic, so the tables
@@ -196,19 +196,22 @@ and in the model with that corner's parameters, and the ``ramp`` bench runs the 
 full ramp at 64 steps an LSB with sampled noise.
 
 The model agrees with the transistors within 1 LSB on the eight conversions at every corner in
-both modes (``model_agreement`` above, run of 18afdbd). They differ by one code at code 1 at tt
-in both modes and at ff_hot in fast mode, and at codes 63, 127 and 191 in fast mode at ff_hot
-and 127 at tt, where the transistors read one above the ideal code and the model reads it; at
-code 254 in fast mode at ff_hot, where the model reads one above; at code 127 in slow mode at
-ff_hot, where the transistors read the ideal code and the model one above; and at code 1 in slow
-mode at ff_hot, where the transistors miss by 2 LSB and the model by 1. The code sweep
-(``doc/code_sweep.rst``) sets the two beside each other at 26 more codes. Over the full ramp with sampled noise the
+both modes but one: at ff_hot in fast mode it reads code 1 as 0 where the transistors read 2
+(``model_agreement`` above, run of 3076973). The model's doubling error at a small current there
+is +133 nA, the loop's settled figure (the lean deck reads +122 nA with the input held at zero
+over seven pairs of periods), while the converter's conversion of a small input after its 1 us
+wake reads high; what differs in its first periods is not traced (design notes). The two differ
+by one code at code 1 at tt in both modes and at ff_hot in slow mode, at code 37 at ff_hot in
+fast mode, where the transistors read one below and the model the ideal code, and at code 254 at
+ff_hot in fast mode, where the model reads one above; every other code agrees. The code sweep
+(``doc/code_sweep.rst``, a record of 18afdbd not run again on this state) sets the two beside
+each other at 26 more codes. Over the full ramp with sampled noise the
 model's INL and DNL are in the ``model_inl`` and ``model_dnl`` rows. Longer records at tt,
 outside CI: ``make ramp-seeds`` (16 steps an LSB, 20 noise seeds pooled) gave INL 0.109 LSB and
 lowest DNL -0.134 LSB fast, and 0.118 and -0.118 LSB slow; ``make ramp-fine`` (256 steps an LSB)
 gave 0.165 and -0.140 LSB slow; these records come from the core's schematic and were not run
-again with the core in place. The worst corner is ff_hot in slow mode (0.91 LSB in the run of
-18afdbd, model), where the slow doubling error of -20 to -65 nA (``make doubling-slow`` of 715ba54,
+again with the core in place. The worst corner is ff_hot in slow mode (0.93 LSB in the run of
+3076973, model; 0.41 LSB at ff_hot in fast mode), where the slow doubling error of -20 to -65 nA (``make doubling-slow`` of 715ba54,
 core schematic; against 22 nA a stage in the slow budget) sets the INL.
 
 .. image:: model_transfer.png
@@ -217,13 +220,18 @@ core schematic; against 22 nA a stage in the slow budget) sets the INL.
 Doubling error
 --------------
 
-The doubling error is the difference between the current that cells A and B sampled and the
-current that cell P gives back, over 0 to 40 uA in fast mode. The drawn core, extracted, holds
-it within the 80 nA row at every corner: at most 19.7 nA at tt, 55.1 nA at ss_cold and
-74.7 nA at ff_hot (the run of 18afdbd above, core extracted). The layout's coupling into the memory gates, which the coupling row prints,
-is balanced between each switch and its dummy rather than removed, so the error keeps the sign
-of the core's own capacitance at ff_hot (+32.2 nA at 0 uA, -74.7 nA at 40 uA) and at ss_cold
-(-33.5 nA at 0 uA, +55.1 nA at 40 uA).
+The doubling error is the difference between the current that cells A and B sampled and what
+they take back from cell P in the next period, over 0 to 40 uA in fast mode. The bench
+(``benches/doubling.sp``) runs the drawn core, extracted, in the converter's loop: the bias tree
+fed from IREF, both mirrors, the steering, the comparator and the drivers as ``tonsi_analog``
+connects them, with the reference on S in phase 1 of every period and the enables of the first
+two periods of a conversion. A full-scale pair of periods comes first, then five points. The
+error is 65.8 nA at tt and 21.2 nA at ss_cold, and misses at ff_hot with 133.2 nA (limit 80; run
+of 3076973, core extracted). At ff_hot it runs from +133.2 nA at 0 uA to -79.5 nA at 40 uA:
+at 0 uA the bias sources of A and B are still recovering from S's step into phase 4 when P's
+window closes, and at 40 uA P gives out 0.23 % more than it took, since at 85 C its memory sits
+near its saturation voltage (design notes). The drawn core alone, in the same bench, reads the
+same figures.
 
 .. image:: doubling_error.png
    :alt: doubling error against input, extracted core
@@ -235,7 +243,7 @@ Every mismatch figure is taken at tt over fixed seeds, with the core extracted i
 bench holds it. The gain error against
 IREF comes from the two mirror ratios, and its mean and 3 sigma are the ``gain_error_mean`` and
 ``gain_error_spread`` rows (30 samples). The input mirror's ratio spread dominates it: about
-2.9 % at 3 sigma fast and 5.55 % slow, so at code 254 the gain alone spreads a conversion by
+2.8 % at 3 sigma fast and 5.3 % slow (run of 3076973, schematic mirrors), so at code 254 the gain alone spreads a conversion by
 about 2.4 LSB sigma fast. Holding 1 LSB at 3 sigma would take about 0.13 % for the mirror pair,
 near 4000 um2 a device, which a 0.5 uA input cannot charge within the 1 us wake. The comparator's
 threshold and the doubling error under mismatch are the ``comparator_mismatch`` and
@@ -247,9 +255,9 @@ Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient. The sampled
 noise of each cell is therefore an estimate from ``.noise``: the memory gate's voltage noise
-integrated over the sampling bandwidth, times the memory's gm. The estimate is about 66 nA rms for cells A and B and 124 nA for
-P in fast mode and 25, 25 and 45 nA in slow mode at tt (``noise`` bench in the run of 18afdbd,
-core extracted), against
+integrated over the sampling bandwidth, times the memory's gm. The estimate is about 65 nA rms for cells A and B and 90.5 nA for
+P in fast mode and 24.2, 24.2 and 33.5 nA in slow mode at tt (``noise`` bench in the run of
+3076973, core extracted), against
 the 20 nA of the stretch row. The model carries these figures into
 every sample of its ramp.
 
@@ -279,12 +287,17 @@ Not met
 -------
 
 Every row that is not met is listed with its best figure and the attempts behind it in
-``signoff/pending``. In short, from the run above: slow-mode conversions at ff_hot miss by
-2 LSB at codes 1 and 191 (limit 1.5), where the input mirror's transient at tens of nanoamperes
-and P's slow doubling slope raise the residue (design notes); the doubling error under mismatch
-spans -58.4 to +145.4 nA at 3 sigma (limit 120); the input mirror's ratio spreads by 2.90 % fast
-and 5.55 % slow at 3 sigma and sets the code-254 mismatch rows (7 and 14 LSB in one sample of
-five); the reference mirror's by 0.297 and 0.530 %; and the drawn core's coupling row reads 43.9
-to 60.6 nA against 30. The comparator's threshold under mismatch now spans -65.1 to +8.3 nA fast
-and -8.7 to +13.0 nA slow, inside 75 and 20 nA, and the first conversion after release reads
-codes 3 and 8 within 1 LSB at every corner.
+``signoff/pending``. In short, from the run above: the doubling error in the converter's loop
+misses at ff_hot with 133.2 nA (limit 80), in the converter and on the drawn core alone; the
+model reads code 1 as 0 at ff_hot in fast mode where the transistors read 2 (limit 1);
+slow-mode conversions at ff_hot miss by 2 LSB at codes 1 and 191 (limit 1.5), where the input
+mirror's transient at tens of nanoamperes and P's slow doubling slope raise the residue (design
+notes); the doubling error under mismatch spans -2.7 to +195.0 nA at 3 sigma about its mean at
+tt (limit 120), its spread close to the run before and its mean moved up with the loop's own
+error at tt; the input mirror's ratio spreads by 2.79 % fast and 5.29 % slow at 3 sigma and sets
+the code-254 mismatch rows (2 LSB in one sample of five fast and in two slow); the reference
+mirror's by 0.485 and 0.639 %; and the drawn core's coupling row reads 43.9 to 60.6 nA against
+30. The comparator's threshold under mismatch spans -20.6 to +30.8 nA fast and -8.8 to +9.0 nA
+slow, inside 75 and 20 nA; the first conversion after release reads codes 3 and 8 within 1 LSB
+at every corner; and an input 0.15 LSB below the 127/128 transition reads within 1 LSB at every
+corner.

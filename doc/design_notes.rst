@@ -869,17 +869,20 @@ almost an LSB at each doubling, while the converter, which converts 1 us after r
 small inputs high. Three lean decks were tried in scratch copies of the codes runs (core
 extracted), each judged by running the model again on the same inputs with the point changed:
 
-- The input at zero from the start, so that the first point follows a zero warm-up pair and is
-  read 0.5 to 1 us after the start: -62.5 nA at ff_hot, and the model read code 1 as 1 there, but
-  -274.5 nA at ss_cold, where the model read code 1 as 3 against 1 on transistors. Not kept.
+- The input at zero from the start, with the warm-up pair's second period still putting the
+  reference on S in phases 2 and 3 as after a decision of 1: -62.5 nA at ff_hot, and the model
+  read code 1 as 1 there, but -274.5 nA at ss_cold, where the model read code 1 as 3 against 1
+  on transistors. Not kept.
 - A full-scale pair, then a zero pair, then the point: +121.6 nA at ff_hot, no better.
-- The input at zero from the start with two zero pairs before the point, read 1 to 1.5 us after
-  the start: +122.6 nA at ff_hot, 51.2 nA at tt and 1.1 nA at ss_cold.
+- The input at zero from the start with two zero pairs before the point and no reference in
+  phases 2 and 3: +122.6 nA at ff_hot, 51.2 nA at tt and 1.1 nA at ss_cold.
 
-So the point follows the time since the start rather than the pair before it: at ff_hot the
-small-current doubling error moves by about 185 nA between 0.5 and 1.5 us after the deck's start
-from its operating point, while the codes runs start from power-down and convert from 1 us after
-release. What drifts is not traced yet; the deck is kept as it was and the row is listed.
+A longer scratch run at ff_hot with every pair at zero read -28.7 nA over the first pair after the
+operating point and +121.8 to +122.6 nA over each of the next seven (0.5 to 4 us). So +122 nA is
+the loop's settled doubling error at a small current, the deck's point is that figure, and the
+-62.5 nA came from the reference's step in the pair before. The converter's own conversion of a
+small input after its 1 us wake does not lose what that figure predicts; what differs in its first
+periods is not traced yet. The deck is kept as it was and the row is listed.
 
 Loop benches and their simulator settings
 -----------------------------------------

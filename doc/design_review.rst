@@ -305,9 +305,9 @@ of the specification existed, with conversions and seeds that the benches do not
      - The row is removed.
      - ``signoff/pending``.
    * - T6
-     - At ff_hot an input just below the 127/128 transition read 128; the doubling bench's ideal
-       bias lines hid it.
+     - At ff_hot, inputs just below mid-scale read 128; the doubling bench's ideal bias lines
+       hid it.
      - blocking
-     - Own cascode-gate leg for the reference mirror; 1 pF holds on the core's lines. ff_hot
-       still misses (pending).
+     - Reference mirror's cascode gate on its own leg; 1 pF holds on the core's lines; ff_hot
+       still misses.
      - ``doubling``, ``msb_transition``.

@@ -36,7 +36,7 @@ sampled, so the doubling does not depend on cell matching.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in a clean-clone
-`.ci/run` of commit 18afdbd, and says where it comes from: the transistors with the core in
+`.ci/run` of commit 3076973, and says where it comes from: the transistors with the core in
 place (every block a schematic with junction areas and estimated wire loads, the drawn memory
 core from `make layout` extracted with capacitance only, the controller in the loop through
 d_cosim), a block's schematic alone, the drawn core alone (`signoff/tonsi_core.toml`), or the
@@ -51,31 +51,32 @@ extracted. Corners are tt, ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 
 | Eight code centres, slow mode | 1.5 LSB | 2 LSB at ff_hot, codes 1 and 191 | core extracted | missed |
 | First conversion 1 us after release, codes 128 and 254 | 1 LSB | 0 LSB | core extracted | met |
 | The same at codes 3 and 8 (own row) | 1 LSB | at most 1 LSB | core extracted | met |
-| Supply power, mid-scale, fast / slow mode | 1.0 / 0.25 mW | 0.650 / 0.175 mW at tt | core extracted | met |
-| Power-down current, controller as kit transistors | 2 uA | 0.806 uA at ff_hot | core extracted | met |
-| Doubling error, 0 to 40 uA, fast mode, core in place | 80 nA | 19.7, 55.1 and 74.7 nA at tt, ss_cold, ff_hot | core extracted | met |
-| The same on the drawn core alone | 80 nA | 19.7, 55.1 and 74.7 nA | extracted | met |
+| Supply power, mid-scale, fast / slow mode | 1.0 / 0.25 mW | 0.695 / 0.220 mW at tt | core extracted | met |
+| Power-down current, controller as kit transistors | 2 uA | 0.810 uA at ff_hot | core extracted | met |
+| Doubling error, 0 to 40 uA, fast mode, core in the converter's loop | 80 nA | 65.8, 21.2 and 133.2 nA at tt, ss_cold, ff_hot | core extracted | missed |
+| Input 0.15 LSB below the 127/128 transition, fast mode (own row) | 1 LSB | 0 at tt and ff_hot, 1 at ss_cold | core extracted | met |
+| The same on the drawn core alone | 80 nA | 65.8, 21.2 and 133.2 nA | extracted | missed |
 | Coupling into the memory gates | 30 nA | 43.9 to 60.6 nA | extracted | missed |
-| Doubling error under mismatch, 3 sigma of 30 | 120 nA | -58.4 to +145.4 nA at tt | core extracted | missed |
-| Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -65.1 to +8.3 nA fast, -8.7 to +13.0 nA slow | schematic | met |
-| Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.90 % fast, 5.55 % slow | schematic | missed |
-| Model INL over a full ramp with sampled noise | 1 LSB | 0.91 LSB at ff_hot, slow mode | model | met |
+| Doubling error under mismatch, 3 sigma of 30 | 120 nA | -2.7 to +195.0 nA at tt | core extracted | missed |
+| Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -20.6 to +30.8 nA fast, -8.8 to +9.0 nA slow | schematic | met |
+| Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.79 % fast, 5.29 % slow | schematic | missed |
+| Model INL over a full ramp with sampled noise | 1 LSB | 0.93 LSB at ff_hot, slow mode | model | met |
 | Model DNL | above -0.99 LSB | -0.47 LSB at ff_hot, slow mode | model | met |
-| Model against transistors, eight codes | 1 LSB | at most 1 LSB | model, core extracted | met |
+| Model against transistors, eight codes | 1 LSB | 2 LSB at ff_hot, fast mode, code 1 | model, core extracted | missed |
 | Controller bench, non-overlap, reset unknowns | 0 / 2 ns / 0 | 0 / 28.125 ns / 0 | RTL | met |
 | Controller setup and hold slack, slow and fast, 5 % derate | 0 ns | 7.679 and 0.190 ns | routed | met |
 | Controller route and antenna violations | 0 | 0 | routed | met |
 
-The sampled noise is an estimate from `.noise` (gate-voltage noise times gm): 124 nA rms for P
+The sampled noise is an estimate from `.noise` (gate-voltage noise times gm): 90.5 nA rms for P
 at tt in fast mode, against the 20 nA of a stretch row. The three planted faults of the
 converter (a full-size dummy, a quarter-size dummy, gate enables registered instead of latched)
 and the core's layout fault were each caught in that run. The routed controller with its SDF
 (`make routed-sim`, outside CI) gave no failure and at least 28.16 ns of non-overlap at both
 corners in a private copy of the flow run of an earlier commit with the same controller. The
-whole `.ci/run` of 18afdbd took 3088 s (51.5 minutes) on 8 cores (2876 s for
-`signoff/tonsi.toml`, 111 s for `signoff/tonsi_core.toml`), against an aim of 30 minutes; it
+whole `.ci/run` of 3076973 took about 6820 s (114 minutes) on 8 cores (6443 s for
+`signoff/tonsi.toml`, 258 s for `signoff/tonsi_core.toml`), against an aim of 30 minutes; it
 ended SIGNOFF OPEN for both configurations with every miss on the pending list. The code sweep
-(`make sweep`) is recorded in `doc/code_sweep.rst`.
+(`make sweep`) is recorded in `doc/code_sweep.rst`, from 18afdbd; it was not run on this state.
 
 ## Getting started
 
