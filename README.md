@@ -94,7 +94,8 @@ Convert one current (code 128, fast mode, typical corner) and print the code:
 make convert
 ```
 
-The conversion's line gives the output bits d7 to d0 and `code`. `signoff sim` then prints every
+The conversion's line gives the output bits d7 to d0 and `code`; a second line converts the input
+of the `msb_transition` row, 0.85 LSB into code 126. `signoff sim` then prints every
 row that reads this bench at the one mode it ran, so the slow-mode power row shows the fast
 mode's figure there; it is not a judgement, and only `signoff run` judges.
 
