@@ -890,7 +890,12 @@ Loop benches and their simulator settings
 The doubling bench in the loop took 770 CPU seconds at tt with gear and reltol=1e-5. Trapezoidal
 integration with reltol=1e-4 and KLU gave every point within 4 nA of that in 300 s (scratch
 copies, tt, schematic core), and gear with 1e-4 and trapezoidal with 1e-5 lay between; the loop
-benches use trapezoidal integration with 1e-4. Three traps met on the way:
+benches use trapezoidal integration with 1e-4. At ff_hot, on the extracted core (copies of the doubling run of the
+clean-clone run of 3076973, which read 133.2, 62.7, -2.4, -50.2 and -79.5 nA at 0 to 40 uA), gear
+with reltol=1e-5 read 133.6, 64.9, -1.2, -49.0 and -77.5 nA and the bench's settings with the time
+step and the maximum step halved 134.2, 65.5, -2.3, -51.7 and -80.6 nA: every point within 2.8 nA.
+Gear with 1e-4 and the steps halved read 131.4, 61.9, -5.2, -54.0 and -82.2 nA, 3.8 nA away at
+30 uA. The miss at ff_hot is the circuit's, not the integration's. Three traps met on the way:
 
 - A window that closes at 0.45 of the CLK period in phase 1 takes in the comparator's strobe,
   which moves P's output by several hundred nA for a nanosecond; phase 1 is read from 0.35 to
