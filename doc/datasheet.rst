@@ -198,9 +198,8 @@ full ramp at 64 steps an LSB with sampled noise.
 The model agrees with the transistors within 1 LSB on the eight conversions at every corner in
 both modes but one: at ff_hot in fast mode it reads code 1 as 0 where the transistors read 2
 (``model_agreement`` above, run of 3076973). The model's doubling error at a small current there
-is +133 nA, the loop's settled figure (the lean deck reads +122 nA with the input held at zero
-over seven pairs of periods), while the converter's conversion of a small input after its 1 us
-wake reads high; what differs in its first periods is not traced (design notes). The two differ
+is +133 nA, the loop's settled figure, while the converter's conversion of a small input after
+its 1 us wake reads high; what differs in its first periods is not traced (design notes). The two differ
 by one code at code 1 at tt in both modes and at ff_hot in slow mode, at code 37 at ff_hot in
 fast mode, where the transistors read one below and the model the ideal code, and at code 254 at
 ff_hot in fast mode, where the model reads one above; every other code agrees. The code sweep
@@ -243,7 +242,7 @@ Every mismatch figure is taken at tt over fixed seeds, with the core extracted i
 bench holds it. The gain error against
 IREF comes from the two mirror ratios, and its mean and 3 sigma are the ``gain_error_mean`` and
 ``gain_error_spread`` rows (30 samples). The input mirror's ratio spread dominates it: about
-2.8 % at 3 sigma fast and 5.3 % slow (run of 3076973, schematic mirrors), so at code 254 the gain alone spreads a conversion by
+2.79 % at 3 sigma fast and 5.29 % slow (run of 3076973, schematic mirrors), so at code 254 the gain alone spreads a conversion by
 about 2.4 LSB sigma fast. Holding 1 LSB at 3 sigma would take about 0.13 % for the mirror pair,
 near 4000 um2 a device, which a 0.5 uA input cannot charge within the 1 us wake. The comparator's
 threshold and the doubling error under mismatch are the ``comparator_mismatch`` and

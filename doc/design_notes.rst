@@ -895,7 +895,9 @@ clean-clone run of 3076973, which read 133.2, 62.7, -2.4, -50.2 and -79.5 nA at 
 with reltol=1e-5 read 133.6, 64.9, -1.2, -49.0 and -77.5 nA and the bench's settings with the time
 step and the maximum step halved 134.2, 65.5, -2.3, -51.7 and -80.6 nA: every point within 2.8 nA.
 Gear with 1e-4 and the steps halved read 131.4, 61.9, -5.2, -54.0 and -82.2 nA, 3.8 nA away at
-30 uA. The miss at ff_hot is the circuit's, not the integration's. Three traps met on the way:
+30 uA. The miss at ff_hot is the circuit's, not the integration's.
+
+Four traps met on the way:
 
 - A window that closes at 0.45 of the CLK period in phase 1 takes in the comparator's strobe,
   which moves P's output by several hundred nA for a nanosecond; phase 1 is read from 0.35 to

@@ -54,8 +54,8 @@ extracted. Corners are tt, ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 
 | Supply power, mid-scale, fast / slow mode | 1.0 / 0.25 mW | 0.695 / 0.220 mW at tt | core extracted | met |
 | Power-down current, controller as kit transistors | 2 uA | 0.810 uA at ff_hot | core extracted | met |
 | Doubling error, 0 to 40 uA, fast mode, core in the converter's loop | 80 nA | 65.8, 21.2 and 133.2 nA at tt, ss_cold, ff_hot | core extracted | missed |
-| Input 0.15 LSB below the 127/128 transition, fast mode (own row) | 1 LSB | 0 at tt and ff_hot, 1 at ss_cold | core extracted | met |
 | The same on the drawn core alone | 80 nA | 65.8, 21.2 and 133.2 nA | extracted | missed |
+| Input 0.15 LSB below the 127/128 transition, fast mode (own row) | 1 LSB | 0 at tt and ff_hot, 1 at ss_cold | core extracted | met |
 | Coupling into the memory gates | 30 nA | 43.9 to 60.6 nA | extracted | missed |
 | Doubling error under mismatch, 3 sigma of 30 | 120 nA | -2.7 to +195.0 nA at tt | core extracted | missed |
 | Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -20.6 to +30.8 nA fast, -8.8 to +9.0 nA slow | schematic | met |
