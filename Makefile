@@ -111,6 +111,7 @@ headroom: $(COSIM)
 	sed 's|$$ROOT|$(ROOT)|g' benches/controller.inc > $(HEADROOM)/controller.inc
 	sed 's|\.\./cells/|$(ROOT)/cells/|' benches/macro.inc > $(HEADROOM)/macro.inc
 	cp benches/stimulus.inc $(HEADROOM)/stimulus.inc
+	cp benches/pins.inc $(HEADROOM)/pins.inc
 	{ head -n 1 benches/headroom.sp; \
 	  echo '* $(CORNER): process, supply and temperature'; \
 	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $(word 1,$(HEADROOM_KIT))'; \

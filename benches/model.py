@@ -91,7 +91,7 @@ def prepare_folder(folder):
         text = source.read().replace("../cells/", ROOT + "/cells/")
     with open(os.path.join(folder, "macro.inc"), "w") as target:
         target.write(text)
-    for name in ("stimulus.inc", "converter.inc", "loop.inc"):
+    for name in ("stimulus.inc", "pins.inc", "converter.inc", "loop.inc"):
         with open(os.path.join(BENCHES, name)) as source, open(os.path.join(folder, name), "w") as target:
             target.write(source.read())
 
@@ -129,7 +129,7 @@ def simulate(folder, name, body_path, header, netlist, parameters):
     with open(body_path) as source:
         body = source.read()
     used = body
-    for include in ("converter.inc", "stimulus.inc", "macro.inc", "loop.inc"):
+    for include in ("converter.inc", "stimulus.inc", "pins.inc", "macro.inc", "loop.inc"):
         # each include names the next
         if include in used:
             with open(os.path.join(folder, include)) as source:
@@ -192,6 +192,53 @@ def mirror_parameters(values, mode):
     }
 
 
+def line_input(pin, parameters):
+    """The model's mirrored input for a pin current, from its line."""
+    return pin * (1 + parameters["input_ratio_error"]) + parameters["input_offset"]
+
+
+def start_parameters(values, parameters):
+    """The input mirror's output above its line in A's and B's windows of the first period after
+    release, at each point of the lean wake deck, in rising pin current."""
+    points = []
+    index = 1
+    while f"point{index}_pin_a" in values:
+        pin_a, pin_b = number(values, f"point{index}_pin_a"), number(values, f"point{index}_pin_b")
+        out_a, out_b = number(values, f"point{index}_out_a"), number(values, f"point{index}_out_b")
+        if min(pin_a, pin_b, out_a, out_b) <= 0:
+            raise MeasureError(f"wake point {index}: the input must flow out of the pin and into S")
+        points.append((pin_a, out_a - line_input(pin_a, parameters), out_b - line_input(pin_b, parameters)))
+        index += 1
+    if len(points) < 2:
+        raise MeasureError("fewer than two wake points")
+    points.sort()
+    for (low, _, _), (high, _, _) in zip(points, points[1:]):
+        if high - low < 1e-9:
+            raise MeasureError("two wake points at the same pin current")
+    table = {}
+    for index, (pin, excess_a, excess_b) in enumerate(points, 1):
+        table |= {f"start_current_{index}": pin, f"start_excess_a_{index}": excess_a, f"start_excess_b_{index}": excess_b}
+    return table
+
+
+def start_excess(parameters, current, window):
+    """The model's excess for the window ("a" or "b") at a pin current: linear between the points,
+    flat beyond the ends, as tonsi_model.sv takes it."""
+    points = []
+    index = 1
+    while f"start_current_{index}" in parameters:
+        points.append((parameters[f"start_current_{index}"], parameters[f"start_excess_{window}_{index}"]))
+        index += 1
+    if not points:
+        return 0.0
+    if current <= points[0][0]:
+        return points[0][1]
+    for (low, low_excess), (high, high_excess) in zip(points, points[1:]):
+        if current <= high:
+            return low_excess + (high_excess - low_excess) * (current - low) / (high - low)
+    return points[-1][1]
+
+
 def noise_parameters(values):
     return {f"noise_{cell}": number(values, f"sampled_noise_na_{cell}") * 1e-9 for cell in "abp"}
 
@@ -219,6 +266,8 @@ def block_runs(folder, header, netlist, mode):
     parameters |= noise_parameters(blocks)
     comparator = simulate(folder, "threshold", os.path.join(BENCHES, "comparator.sp"), header, netlist, {"mode": mode, "lean": 1})
     parameters |= threshold_parameter(comparator)
+    wake = simulate(folder, "wake", os.path.join(BENCHES, "model_wake.sp"), header, netlist, {"mode": mode})
+    parameters |= start_parameters(wake, parameters)
     doubling = simulate(folder, "doubling", os.path.join(BENCHES, "model_doubling.sp"), header, netlist, {"mode": mode})
     points = doubling_points(doubling)
     return parameters, points
@@ -308,7 +357,7 @@ def absolute_error(levels, lsb):
 
 def print_cpu(names):
     """CPU seconds of the block runs and of the other named runs."""
-    blocks = sum(cpu_seconds.get(name, 0.0) for name in ("blocks", "threshold", "doubling"))
+    blocks = sum(cpu_seconds.get(name, 0.0) for name in ("blocks", "threshold", "wake", "doubling"))
     print(f"cpu_block_runs_s = {blocks:.1f}")
     for name in names:
         print(f"cpu_{name}_s = {cpu_seconds.get(name, 0.0):.1f}")
@@ -323,6 +372,12 @@ def print_parameters(parameters, points):
     for cell in "abp":
         # an estimate from .noise
         print(f"model_noise_{cell}_na = {1e9 * parameters['noise_' + cell]:.6g}")
+    index = 1
+    while f"start_current_{index}" in parameters:
+        print(f"model_start_current_{index}_ua = {1e6 * parameters[f'start_current_{index}']:.6g}")
+        print(f"model_start_excess_a_{index}_na = {1e9 * parameters[f'start_excess_a_{index}']:.6g}")
+        print(f"model_start_excess_b_{index}_na = {1e9 * parameters[f'start_excess_b_{index}']:.6g}")
+        index += 1
     for index, (current, error) in enumerate(points, 1):
         print(f"model_doubling_current_{index}_ua = {1e6 * current:.6g}")
         print(f"model_doubling_error_{index}_na = {1e9 * error:.6g}")

@@ -882,7 +882,63 @@ operating point and +121.8 to +122.6 nA over each of the next seven (0.5 to 4 us
 the loop's settled doubling error at a small current, the deck's point is that figure, and the
 -62.5 nA came from the reference's step in the pair before. The converter's own conversion of a
 small input after its 1 us wake does not lose what that figure predicts; what differs in its first
-periods is not traced yet. The deck is kept as it was and the row is listed.
+periods is traced in the next note. The deck is kept as it was.
+
+The input mirror after release
+------------------------------
+
+The converter's conversion of code 1 at ff_hot in fast mode reads 2 because its input mirror
+gives out more than its pin in the first period. A scratch copy of the convert deck (cells of
+1fad517, core extracted, meters on the mirror's devices) showed the output device at 482 to
+505 nA for a 243 nA pin through A's and B's windows, and the input cascode at 364 nA; the
+cascode carried 138 nA more than the pin 0.9 us after release and 17 nA more 2.9 us after it.
+The cause is the input amplifier's dead zone.
+Below about 0.5 uA at every corner (DC sweeps of the mirror with S at 0.51 V: the cascode's gate
+in_g rests at 0.10 to 0.23 V below 0.42 uA at ff_hot and reaches 1.26 V by 0.72 uA) the
+pin's source-gate drop is smaller than the drop that the amplifier holds, so the amplifier drives
+in_g to ground. Power-down leaves in_g at vdd, and after release the amplifier's bias of a few
+tenths of a microampere slews it down through the cascode's 48/1 um gate for about 2.5 us at
+ff_hot. That gate's charge comes out of the pin's node and the input device's drain, and the
+output device copies the input device.
+
+Two circuit mends were tried in scratch runs (convert deck, ff_hot, fast mode, core extracted),
+and neither is kept:
+
+- in_g pulled to ground in power-down by an nfet_01v8 switch: at code 1 the output followed its
+  pin within 3 nA, but codes 4 and 5 read 2 and 3 (3 and 4 on the kept cells). Above the dead
+  zone the amplifier must lift in_g by 1.2 V with a net current that vanishes at the zone's edge,
+  and at code 4 the output fell 65 to 130 nA short of its pin through the first period.
+- The same with an nfet_01v8_lvt follower from vdd, gate on the pin, holding in_g at least a
+  threshold below the pin: codes 1, 3, 4 and 5 read 0, 2, 3 and 4, but the follower lifted in_g
+  by 1 V at release and its charge took the pin to 1.99 V, above vdd, from which a 240 nA pin
+  recovers over microseconds (the loop deck of the mirror's row read 128 nA at the pin where
+  235 nA was set). The follower's level also lies above in_g's regulating level at ss_cold
+  (0.14 to 0.29 V there), where it would hold the cascode off its point.
+
+A mend needs the dead zone gone, for example a small current kept through both input devices and
+taken off again at the output; at the mirror's amplifier bias the two sinks would need about
+1700 um2 each to match within 10 nA (an estimate, not simulated).
+
+The model now holds the wake instead. A lean block run (``benches/model_wake.sp``) wakes five
+copies of the bias tree and both mirrors from power-down with the input on S held at 0.8 V, and
+reads the output above the mirror's line at the ends of A's and B's windows of the first period,
+at 1.5, 3, 6, 12 and 250 LSB. The model adds that excess to A's and B's samples of the first
+conversion after release. At ff_hot in fast mode it is +233 and +229 nA at 0.26 uA, +93 and +91
+nA at 0.49 uA and below 1 nA from 0.95 uA; at tt +169 nA at the first point, at ss_cold -3 nA,
+and in slow mode +50 nA at ff_hot and tt (``signoff sim signoff/tonsi.toml codes --at mode=0,1
+--at code=1``, core extracted). In that run the model reads code 1 as the transistors do at every
+corner in both modes: 2 at tt, 1 at ss_cold, 2 at ff_hot in fast mode and 3 in slow mode.
+
+The row ``input_start`` checks the table against the converter. Its deck runs the converter's
+blocks with the controller (``benches/input_start.sp``) near code 1, once woken 1 us before the
+conversion as the converter decks are, and once from the released operating point with only the
+controller in power-down, and reads what A and B hold from P in phase 4 of the first period. The
+meter on the mirror's link to S was no measure of that: at the end of A's 28 ns window it still
+carries the charge of the mirror's output node stepping from the dump to S, -17 nA against +247 nA
+at the end of B's window at ff_hot. What A and B held after release, above the settled run and
+against the model's excess at the same pin currents, differs by 5.6, -2.3 and 7.1 nA at the input
+at tt, ss_cold and ff_hot (0.036, 0.015 and 0.045 LSB; ``signoff sim signoff/tonsi.toml
+input_start --at mode=1 --at code=1``, core extracted), against a quarter LSB.
 
 Loop benches and their simulator settings
 -----------------------------------------

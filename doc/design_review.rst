@@ -311,3 +311,9 @@ of the specification existed, with conversions and seeds that the benches do not
      - Reference mirror's cascode gate on its own leg; 1 pF holds on the core's lines; ff_hot
        still misses.
      - ``doubling``, ``msb_transition``.
+   * - T7
+     - The model read code 1 as 0 at ff_hot, fast mode; transistors read 2.
+     - serious
+     - The input amplifier slews for microseconds after release; the model adds that excess,
+       from a block run, to the first conversion.
+     - ``input_start``, ``model_agreement``.

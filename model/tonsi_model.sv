@@ -3,6 +3,7 @@ module tonsi_model (
   input  logic gaf_en, gas_en, gbf_en, gbs_en, gpf_en, gps_en,   // gate enables of A, B, P (fast, slow)
   input  logic sa_en, sk_en, sb_en, sp_en, si_en, sr_en, sc_en, st_en,
   input  logic mode,
+  input  logic pd,     // power-down, high; its release starts the wake that the start table holds
   input  real  iin,    // current into IIN, A
   input  real  iref,   // current into IREF, A
   output logic cmp
@@ -25,6 +26,12 @@ module tonsi_model (
   real doubling_current [1:POINTS];   // A + B as P samples it
   real doubling_error   [1:POINTS];   // A + B - P's held current
   int  doubling_points       = 0;
+  // The input mirror's output above its line in A's and B's windows of the first conversion after
+  // release, against the pin current: its amplifiers are still settling from power-down.
+  real start_current    [1:POINTS];
+  real start_excess_a   [1:POINTS];
+  real start_excess_b   [1:POINTS];
+  int  start_points          = 0;
   int  parameter_mode        = -1;    // -1: the file names no mode
   int  seed                  = 1;
 
@@ -33,6 +40,7 @@ module tonsi_model (
   real held_b = 0.0;
   real held_p = 0.0;
   int  contention = 0;                // samples taken with two cells following S at once
+  logic first_conversion = 1'b0;      // from release until the input first leaves S
 
   logic gate_a, gate_b, gate_p;
   logic on_a, on_b, on_p;
@@ -46,8 +54,29 @@ module tonsi_model (
   assign on_p   = sp_en;
 
   // MIRRORS
-  function automatic real mirrored_input();
-    return iin * (1.0 + input_ratio_error) + input_offset;
+  typedef enum {NONE, CELL_A, CELL_B, CELL_P} cell_t;
+
+  // linear between the measured points, flat beyond the ends
+  function automatic real start_excess(real current, cell_t sampling);
+    int k;
+    real low, high;
+    if (start_points == 0 || (sampling != CELL_A && sampling != CELL_B)) return 0.0;
+    if (current <= start_current[1])
+      return sampling == CELL_A ? start_excess_a[1] : start_excess_b[1];
+    for (k = 2; k <= start_points; k++)
+      if (current <= start_current[k]) begin
+        low  = sampling == CELL_A ? start_excess_a[k - 1] : start_excess_b[k - 1];
+        high = sampling == CELL_A ? start_excess_a[k] : start_excess_b[k];
+        return low + (high - low) * (current - start_current[k - 1]) / (start_current[k] - start_current[k - 1]);
+      end
+    return sampling == CELL_A ? start_excess_a[start_points] : start_excess_b[start_points];
+  endfunction
+
+  // the input as the sampling cell takes it
+  function automatic real mirrored_input(cell_t sampling);
+    real line;
+    line = iin * (1.0 + input_ratio_error) + input_offset;
+    return first_conversion ? line + start_excess(iin, sampling) : line;
   endfunction
 
   function automatic real mirrored_reference();
@@ -57,7 +86,6 @@ module tonsi_model (
   // CURRENT INTO S
   // Each held cell and mirror on S, signed into S. A cell that samples follows the rest, so it is
   // left out, and so is the cell whose gate has just opened.
-  typedef enum {NONE, CELL_A, CELL_B, CELL_P} cell_t;
 
   function automatic real held_into_s(cell_t except);
     real total;
@@ -65,7 +93,7 @@ module tonsi_model (
     if (on_p && !gate_p && except != CELL_P) total += held_p;
     if (on_a && !gate_a && except != CELL_A) total -= held_a;
     if (on_b && !gate_b && except != CELL_B) total -= held_b;
-    if (si_en)                               total += mirrored_input();
+    if (si_en)                               total += mirrored_input(except);
     if (sr_en)                               total -= mirrored_reference();
     return total;
   endfunction
@@ -117,6 +145,10 @@ module tonsi_model (
     held_p = target - (on_p ? doubling(target) : 0.0) + noise_p * gaussian();
   end
 
+  // WAKE
+  always @(negedge pd) first_conversion = 1'b1;
+  always @(negedge si_en) first_conversion = 1'b0;
+
   // COMPARATOR
   // decides at the strobe on the net current into S; with its input switch open there is no decision
   always @(posedge st_en) begin
@@ -161,6 +193,21 @@ module tonsi_model (
         if (value != 0.0 && value != 1.0) $fatal(1, "tonsi_model: %s line %0d: mode is 0 or 1", path, line_number);
         parameter_mode = int'(value);
       end
+      else if ($sscanf(name, "start_current_%d", index) == 1 && index >= 1 && index <= POINTS
+               && name == $sformatf("start_current_%0d", index)) begin
+        start_current[index] = value;
+        if (index > start_points) start_points = index;
+      end
+      else if ($sscanf(name, "start_excess_a_%d", index) == 1 && index >= 1 && index <= POINTS
+               && name == $sformatf("start_excess_a_%0d", index)) begin
+        start_excess_a[index] = value;
+        if (index > start_points) start_points = index;
+      end
+      else if ($sscanf(name, "start_excess_b_%d", index) == 1 && index >= 1 && index <= POINTS
+               && name == $sformatf("start_excess_b_%0d", index)) begin
+        start_excess_b[index] = value;
+        if (index > start_points) start_points = index;
+      end
       else if ($sscanf(name, "doubling_current_%d", index) == 1 && index >= 1 && index <= POINTS
                && name == $sformatf("doubling_current_%0d", index)) begin
         doubling_current[index] = value;
@@ -182,6 +229,13 @@ module tonsi_model (
       if (index > 1 && doubling_current[index] <= doubling_current[index - 1])
         $fatal(1, "tonsi_model: doubling currents do not rise at point %0d", index);
     end
+    for (index = 1; index <= start_points; index++) begin
+      if (start_current[index] != start_current[index] || start_excess_a[index] != start_excess_a[index]
+          || start_excess_b[index] != start_excess_b[index])
+        $fatal(1, "tonsi_model: start point %0d lacks its current or an excess", index);
+      if (index > 1 && start_current[index] <= start_current[index - 1])
+        $fatal(1, "tonsi_model: start currents do not rise at point %0d", index);
+    end
   endtask
 
   initial begin
@@ -191,6 +245,9 @@ module tonsi_model (
     for (index = 1; index <= POINTS; index++) begin
       doubling_current[index] = 0.0 / 0.0;
       doubling_error[index]   = 0.0 / 0.0;
+      start_current[index]    = 0.0 / 0.0;
+      start_excess_a[index]   = 0.0 / 0.0;
+      start_excess_b[index]   = 0.0 / 0.0;
     end
     if ($value$plusargs("seed=%d", seed)) ;
     if ($value$plusargs("params=%s", path)) read_parameters(path);

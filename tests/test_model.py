@@ -303,9 +303,30 @@ class ModelKnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(levels[63] / lsb - 64, 0.5625, delta=0.04)
         self.assertAlmostEqual(levels[0] / lsb - 1, 0.75, delta=0.04)
 
+    def test_start_excess_raises_the_first_conversion_only(self):
+        lsb = LSB_FAST
+        # 2 LSB more in A and in B doubles into 4 LSB more in P, 2 LSB more at the input
+        table = (f"start_current_1 0\nstart_excess_a_1 {2 * lsb}\nstart_excess_b_1 {2 * lsb}\n"
+                 f"start_current_2 80e-6\nstart_excess_a_2 {2 * lsb}\nstart_excess_b_2 {2 * lsb}\n")
+        self.assertEqual(self.convert([10, 10, 100], lines=table), [12, 10, 100])
+
+    def test_start_excess_is_interpolated(self):
+        lsb = LSB_FAST
+        # At 10.5 LSB, a third of the way from 0 to 31.5 LSB, A gets 2.4 LSB and B 1.2 LSB more, so
+        # the input reads 1.8 LSB more (12.3); the excess of the first point alone would give 13.2
+        table = (f"start_current_1 0\nstart_excess_a_1 {3.6 * lsb}\nstart_excess_b_1 {1.8 * lsb}\n"
+                 f"start_current_2 {31.5 * lsb}\nstart_excess_a_2 0\nstart_excess_b_2 0\n")
+        self.assertEqual(self.convert([10], lines=table), [12])
+        doubled = (f"start_current_1 0\nstart_excess_a_1 {7.2 * lsb}\nstart_excess_b_1 {3.6 * lsb}\n"
+                   f"start_current_2 {31.5 * lsb}\nstart_excess_a_2 0\nstart_excess_b_2 0\n")
+        self.assertEqual(self.convert([10], lines=doubled), [14])
+
     def test_bad_parameter_files_fail(self):
         for lines in ("thresh 1e-9\n", "threshold 1x\n", "threshold\n", "threshold 1 2\n", "doubling_error_2 0\n",
                       "doubling_current_1 1e-6\ndoubling_error_1 0\ndoubling_current_2 0\ndoubling_error_2 0\n",
+                      "start_current_1 0\nstart_excess_a_1 0\n",
+                      "start_current_1 1e-6\nstart_excess_a_1 0\nstart_excess_b_1 0\n"
+                      "start_current_2 0\nstart_excess_a_2 0\nstart_excess_b_2 0\n",
                       "noise_a -1e-9\n", "mode 0\n"):
             with self.subTest(lines=lines), self.assertRaises(model.SimulationError):
                 self.convert([128], lines=lines)
