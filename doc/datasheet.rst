@@ -172,7 +172,7 @@ Results
 
 The tables below hold every row of the specification and the project's own rows at every
 corner, from the whole ``signoff run`` of both configurations in a clean-clone ``.ci/run``
-(commit 3076973; 6443 s for the converter, 258 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
+(commit 842ad91; 7031 s for the converter, 253 s for the core). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V,
 85 C). A row's figure at a corner is its worst over the row's codes. Rows under mismatch are
 taken at tt over fixed seeds. Every bench that holds the memory core simulates the drawn core
 extracted with capacitance only; signoff still prints those rows as schematic, so the tables
@@ -191,26 +191,27 @@ The model (``model/tonsi_model.sv``) runs with the controller's RTL in Icarus. E
 what it sampled plus the doubling error that the core's block run measured at this corner and
 mode, the mirror ratios scale the input and the reference, the comparator decides against its
 measured threshold, and each sample carries a seeded Gaussian term whose sigma is the cell's
-sampled noise estimated from ``.noise``. The ``codes`` bench converts each code on transistors
-and in the model with that corner's parameters, and the ``ramp`` bench runs the model over a
-full ramp at 64 steps an LSB with sampled noise.
+sampled noise estimated from ``.noise``. In the first conversion after power-down release A and B
+also take the input mirror's output above its line that a block run of the woken mirrors gives
+at that pin current: below about 0.5 uA the mirror's amplifier is still settling then, by +233 nA
+at 0.26 uA at ff_hot in fast mode (design notes). The ``codes`` bench converts each code on
+transistors and in the model with that corner's parameters, and the ``ramp`` bench runs the model
+over a full ramp at 64 steps an LSB with sampled noise.
 
 The model agrees with the transistors within 1 LSB on the eight conversions at every corner in
-both modes but one: at ff_hot in fast mode it reads code 1 as 0 where the transistors read 2
-(``model_agreement`` above, run of 3076973). The model's doubling error at a small current there
-is +133 nA, the loop's settled figure, while the converter's conversion of a small input after
-its 1 us wake reads high; what differs in its first periods is not traced (design notes). The two differ
-by one code at code 1 at tt in both modes and at ff_hot in slow mode, at code 37 at ff_hot in
-fast mode, where the transistors read one below and the model the ideal code, and at code 254 at
-ff_hot in fast mode, where the model reads one above; every other code agrees. The code sweep
+both modes (``model_agreement`` above, run of 842ad91). The two differ by one code only at ff_hot
+in fast mode: at code 37, where the transistors read one below, and at code 254, where the model
+reads one above; every other code agrees exactly. What A and B hold in the first conversion after
+release, above the same conversion of the settled blocks, follows the model's excess within
+0.045 LSB at the input near code 1 in fast mode (``input_start`` above). The code sweep
 (``doc/code_sweep.rst``, a record of 18afdbd not run again on this state) sets the two beside
 each other at 26 more codes. Over the full ramp with sampled noise the
 model's INL and DNL are in the ``model_inl`` and ``model_dnl`` rows. Longer records at tt,
 outside CI: ``make ramp-seeds`` (16 steps an LSB, 20 noise seeds pooled) gave INL 0.109 LSB and
 lowest DNL -0.134 LSB fast, and 0.118 and -0.118 LSB slow; ``make ramp-fine`` (256 steps an LSB)
 gave 0.165 and -0.140 LSB slow; these records come from the core's schematic and were not run
-again with the core in place. The worst corner is ff_hot in slow mode (0.93 LSB in the run of
-3076973, model; 0.41 LSB at ff_hot in fast mode), where the slow doubling error of -20 to -65 nA (``make doubling-slow`` of 715ba54,
+again with the core in place. The worst corner is ff_hot in slow mode (0.94 LSB in the run of
+842ad91, model; 0.41 LSB at ff_hot in fast mode), where the slow doubling error of -20 to -65 nA (``make doubling-slow`` of 715ba54,
 core schematic; against 22 nA a stage in the slow budget) sets the INL.
 
 .. image:: model_transfer.png
@@ -226,7 +227,7 @@ fed from IREF, both mirrors, the steering, the comparator and the drivers as ``t
 connects them, with the reference on S in phase 1 of every period and the enables of the first
 two periods of a conversion. A full-scale pair of periods comes first, then five points. The
 error is 65.8 nA at tt and 21.2 nA at ss_cold, and misses at ff_hot with 133.2 nA (limit 80; run
-of 3076973, core extracted). At ff_hot it runs from +133.2 nA at 0 uA to -79.5 nA at 40 uA:
+of 842ad91, core extracted). At ff_hot it runs from +133.2 nA at 0 uA to -79.5 nA at 40 uA:
 at 0 uA the bias sources of A and B are still recovering from S's step into phase 4 when P's
 window closes, and at 40 uA P gives out 0.23 % more than it took, since at 85 C its memory sits
 near its saturation voltage (design notes). The drawn core alone, in the same bench, reads the
@@ -242,7 +243,7 @@ Every mismatch figure is taken at tt over fixed seeds, with the core extracted i
 bench holds it. The gain error against
 IREF comes from the two mirror ratios, and its mean and 3 sigma are the ``gain_error_mean`` and
 ``gain_error_spread`` rows (30 samples). The input mirror's ratio spread dominates it: about
-2.79 % at 3 sigma fast and 5.29 % slow (run of 3076973, schematic mirrors), so at code 254 the gain alone spreads a conversion by
+2.79 % at 3 sigma fast and 5.29 % slow (run of 842ad91, schematic mirrors), so at code 254 the gain alone spreads a conversion by
 about 2.4 LSB sigma fast. Holding 1 LSB at 3 sigma would take about 0.13 % for the mirror pair,
 near 4000 um2 a device, which a 0.5 uA input cannot charge within the 1 us wake. The comparator's
 threshold and the doubling error under mismatch are the ``comparator_mismatch`` and
@@ -256,7 +257,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient. 
 noise of each cell is therefore an estimate from ``.noise``: the memory gate's voltage noise
 integrated over the sampling bandwidth, times the memory's gm. The estimate is about 65 nA rms for cells A and B and 90.5 nA for
 P in fast mode and 24.2, 24.2 and 33.5 nA in slow mode at tt (``noise`` bench in the run of
-3076973, core extracted), against
+842ad91, core extracted), against
 the 20 nA of the stretch row. The model carries these figures into
 every sample of its ramp.
 
@@ -287,8 +288,7 @@ Not met
 
 Every row that is not met is listed with its best figure and the attempts behind it in
 ``signoff/pending``. In short, from the run above: the doubling error in the converter's loop
-misses at ff_hot with 133.2 nA (limit 80), in the converter and on the drawn core alone; the
-model reads code 1 as 0 at ff_hot in fast mode where the transistors read 2 (limit 1);
+misses at ff_hot with 133.2 nA (limit 80), in the converter and on the drawn core alone;
 slow-mode conversions at ff_hot miss by 2 LSB at codes 1 and 191 (limit 1.5), where the input
 mirror's transient at tens of nanoamperes and P's slow doubling slope raise the residue (design
 notes); the doubling error under mismatch spans -2.7 to +195.0 nA at 3 sigma about its mean at

@@ -938,7 +938,10 @@ carries the charge of the mirror's output node stepping from the dump to S, -17 
 at the end of B's window at ff_hot. What A and B held after release, above the settled run and
 against the model's excess at the same pin currents, differs by 5.6, -2.3 and 7.1 nA at the input
 at tt, ss_cold and ff_hot (0.036, 0.015 and 0.045 LSB; ``signoff sim signoff/tonsi.toml
-input_start --at mode=1 --at code=1``, core extracted), against a quarter LSB.
+input_start --at mode=1 --at code=1``, core extracted), against a quarter LSB. The clean-clone
+``.ci/run`` of 842ad91 read the same three figures, and the model's code equalled the
+transistors' at 46 of the 48 conversions of the codes rows; at ff_hot in fast mode codes 37 and
+254 differ by one, as before.
 
 Loop benches and their simulator settings
 -----------------------------------------

@@ -36,7 +36,7 @@ sampled, so the doubling does not depend on cell matching.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in a clean-clone
-`.ci/run` of commit 3076973, and says where it comes from: the transistors with the core in
+`.ci/run` of commit 842ad91, and says where it comes from: the transistors with the core in
 place (every block a schematic with junction areas and estimated wire loads, the drawn memory
 core from `make layout` extracted with capacitance only, the controller in the loop through
 d_cosim), a block's schematic alone, the drawn core alone (`signoff/tonsi_core.toml`), or the
@@ -60,9 +60,10 @@ extracted. Corners are tt, ss_cold (ss, 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 
 | Doubling error under mismatch, 3 sigma of 30 | 120 nA | -2.7 to +195.0 nA at tt | core extracted | missed |
 | Comparator threshold under mismatch, 3 sigma | 75 / 20 nA | -20.6 to +30.8 nA fast, -8.8 to +9.0 nA slow | schematic | met |
 | Input mirror ratio under mismatch, 3 sigma | 0.083 % | 2.79 % fast, 5.29 % slow | schematic | missed |
-| Model INL over a full ramp with sampled noise | 1 LSB | 0.93 LSB at ff_hot, slow mode | model | met |
+| Model INL over a full ramp with sampled noise | 1 LSB | 0.94 LSB at ff_hot, slow mode | model | met |
 | Model DNL | above -0.99 LSB | -0.47 LSB at ff_hot, slow mode | model | met |
-| Model against transistors, eight codes | 1 LSB | 2 LSB at ff_hot, fast mode, code 1 | model, core extracted | missed |
+| Model against transistors, eight codes | 1 LSB | 1 LSB at ff_hot, fast mode, codes 37 and 254; 0 elsewhere | model, core extracted | met |
+| First conversion after release near code 1: the input as A and B hold it, above the settled blocks, against the model's wake excess, fast mode (own row) | 0.25 LSB | 0.036, 0.015 and 0.045 LSB at tt, ss_cold, ff_hot | core extracted | met |
 | Controller bench, non-overlap, reset unknowns | 0 / 2 ns / 0 | 0 / 28.125 ns / 0 | RTL | met |
 | Controller setup and hold slack, slow and fast, 5 % derate | 0 ns | 7.679 and 0.190 ns | routed | met |
 | Controller route and antenna violations | 0 | 0 | routed | met |
@@ -73,8 +74,8 @@ converter (a full-size dummy, a quarter-size dummy, gate enables registered inst
 and the core's layout fault were each caught in that run. The routed controller with its SDF
 (`make routed-sim`, outside CI) gave no failure and at least 28.16 ns of non-overlap at both
 corners in a private copy of the flow run of an earlier commit with the same controller. The
-whole `.ci/run` of 3076973 took about 6820 s (114 minutes) on 8 cores (6443 s for
-`signoff/tonsi.toml`, 258 s for `signoff/tonsi_core.toml`), against an aim of 30 minutes; it
+whole `.ci/run` of 842ad91 took about 7460 s (124 minutes) on 8 cores (7031 s for
+`signoff/tonsi.toml`, 253 s for `signoff/tonsi_core.toml`), against an aim of 30 minutes; it
 ended SIGNOFF OPEN for both configurations with every miss on the pending list. The code sweep
 (`make sweep`) is recorded in `doc/code_sweep.rst`, from 18afdbd; it was not run on this state.
 
