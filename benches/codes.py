@@ -28,9 +28,7 @@ def quiet_parameters(folder, parameters, points, mode):
 def main():
     try:
         folder, header, netlist, mode = model.signoff_run()
-        code = float(model.environment_value("SIGNOFF_CODE"))
-        if code != int(code) or not 0 <= code < 2**conversion.BITS:
-            raise MeasureError(f"SIGNOFF_CODE is {code}, not a code")
+        code = model.signoff_code()
         model.prepare_folder(folder)
         # the model is built first, so a broken build costs no conversion
         model.compile_model(folder)

@@ -59,18 +59,11 @@ def evaluate(values, parameters, mode):
 def main():
     try:
         folder, header, netlist, mode = model.signoff_run()
-        code = float(model.environment_value("SIGNOFF_CODE"))
-        if code != int(code) or not 0 <= code < 2**model.BITS:
-            raise MeasureError(f"SIGNOFF_CODE is {code}, not a code")
+        code = model.signoff_code()
         model.prepare_folder(folder)
-        blocks = model.simulate(folder, "blocks", os.path.join(model.BENCHES, "model_blocks.sp"), header, netlist,
-                                {"mode": mode})
-        parameters = model.mirror_parameters(blocks, mode)
-        wake = model.simulate(folder, "wake", os.path.join(model.BENCHES, "model_wake.sp"), header, netlist,
-                              {"mode": mode})
-        parameters |= model.start_parameters(wake, parameters)
+        parameters, _ = model.input_runs(folder, header, netlist, mode)
         run = model.simulate(folder, "start", os.path.join(model.BENCHES, "input_start.sp"), header, netlist,
-                             {"mode": mode, "code": int(code)})
+                             {"mode": mode, "code": code})
         figures = evaluate(run, parameters, mode)
     except (OSError, MeasureError, model.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

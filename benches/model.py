@@ -45,6 +45,14 @@ def run_mode(environment=None):
     return int(value)
 
 
+def signoff_code(environment=None):
+    """The code that signoff asks a command bench to convert."""
+    code = float(environment_value("SIGNOFF_CODE", environment))
+    if code != int(code) or not 0 <= code < 2**BITS:
+        raise MeasureError(f"SIGNOFF_CODE is {code}, not a code")
+    return int(code)
+
+
 def signoff_run(environment=None):
     """Run folder, header, netlist and mode that signoff gives a command."""
     return (environment_value("SIGNOFF_DIR", environment), environment_value("SIGNOFF_HEADER", environment),
@@ -221,14 +229,20 @@ def start_parameters(values, parameters):
     return table
 
 
-def start_excess(parameters, current, window):
-    """The model's excess for the window ("a" or "b") at a pin current: linear between the points,
-    flat beyond the ends, as tonsi_model.sv takes it."""
+def start_points(parameters, window):
+    """The start table's (pin current, excess) points of the window ("a" or "b"), as written."""
     points = []
     index = 1
     while f"start_current_{index}" in parameters:
         points.append((parameters[f"start_current_{index}"], parameters[f"start_excess_{window}_{index}"]))
         index += 1
+    return points
+
+
+def start_excess(parameters, current, window):
+    """The model's excess for the window ("a" or "b") at a pin current: linear between the points,
+    flat beyond the ends, as tonsi_model.sv takes it."""
+    points = start_points(parameters, window)
     if not points:
         return 0.0
     if current <= points[0][0]:
@@ -258,16 +272,22 @@ def parameter_lines(parameters, points, mode):
     return "\n".join(lines) + "\n"
 
 
+def input_runs(folder, header, netlist, mode):
+    """The input mirror's line and its start table from the lean block decks; (parameters, the
+    measures of the block deck, which also holds the cells' noise)."""
+    blocks = simulate(folder, "blocks", os.path.join(BENCHES, "model_blocks.sp"), header, netlist, {"mode": mode})
+    parameters = mirror_parameters(blocks, mode)
+    wake = simulate(folder, "wake", os.path.join(BENCHES, "model_wake.sp"), header, netlist, {"mode": mode})
+    parameters |= start_parameters(wake, parameters)
+    return parameters, blocks
+
+
 def block_runs(folder, header, netlist, mode):
     """Every parameter of this corner and mode from the lean block decks; (parameters, points)."""
-    parameters = {}
-    blocks = simulate(folder, "blocks", os.path.join(BENCHES, "model_blocks.sp"), header, netlist, {"mode": mode})
-    parameters |= mirror_parameters(blocks, mode)
+    parameters, blocks = input_runs(folder, header, netlist, mode)
     parameters |= noise_parameters(blocks)
     comparator = simulate(folder, "threshold", os.path.join(BENCHES, "comparator.sp"), header, netlist, {"mode": mode, "lean": 1})
     parameters |= threshold_parameter(comparator)
-    wake = simulate(folder, "wake", os.path.join(BENCHES, "model_wake.sp"), header, netlist, {"mode": mode})
-    parameters |= start_parameters(wake, parameters)
     doubling = simulate(folder, "doubling", os.path.join(BENCHES, "model_doubling.sp"), header, netlist, {"mode": mode})
     points = doubling_points(doubling)
     return parameters, points
@@ -372,12 +392,11 @@ def print_parameters(parameters, points):
     for cell in "abp":
         # an estimate from .noise
         print(f"model_noise_{cell}_na = {1e9 * parameters['noise_' + cell]:.6g}")
-    index = 1
-    while f"start_current_{index}" in parameters:
-        print(f"model_start_current_{index}_ua = {1e6 * parameters[f'start_current_{index}']:.6g}")
-        print(f"model_start_excess_a_{index}_na = {1e9 * parameters[f'start_excess_a_{index}']:.6g}")
-        print(f"model_start_excess_b_{index}_na = {1e9 * parameters[f'start_excess_b_{index}']:.6g}")
-        index += 1
+    for index, ((current, excess_a), (_, excess_b)) in enumerate(zip(start_points(parameters, "a"),
+                                                                      start_points(parameters, "b")), 1):
+        print(f"model_start_current_{index}_ua = {1e6 * current:.6g}")
+        print(f"model_start_excess_a_{index}_na = {1e9 * excess_a:.6g}")
+        print(f"model_start_excess_b_{index}_na = {1e9 * excess_b:.6g}")
     for index, (current, error) in enumerate(points, 1):
         print(f"model_doubling_current_{index}_ua = {1e6 * current:.6g}")
         print(f"model_doubling_error_{index}_na = {1e9 * error:.6g}")

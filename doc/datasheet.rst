@@ -193,8 +193,9 @@ mode, the mirror ratios scale the input and the reference, the comparator decide
 measured threshold, and each sample carries a seeded Gaussian term whose sigma is the cell's
 sampled noise estimated from ``.noise``. In the first conversion after power-down release A and B
 also take the input mirror's output above its line that a block run of the woken mirrors gives
-at that pin current: below about 0.5 uA the mirror's amplifier is still settling then, by +233 nA
-at 0.26 uA at ff_hot in fast mode (design notes). The ``codes`` bench converts each code on
+at that pin current: below about 0.5 uA the mirror's amplifier is still settling then (DC sweeps
+of the mirror, scratch runs, schematic; design notes), by +233 nA at 0.26 uA at ff_hot in fast
+mode (the block run of the ``codes`` bench at code 1 in the run of 842ad91). The ``codes`` bench converts each code on
 transistors and in the model with that corner's parameters, and the ``ramp`` bench runs the model
 over a full ramp at 64 steps an LSB with sampled noise.
 

@@ -943,6 +943,11 @@ input_start --at mode=1 --at code=1``, core extracted), against a quarter LSB. T
 transistors' at 46 of the 48 conversions of the codes rows; at ff_hot in fast mode codes 37 and
 254 differ by one, as before.
 
+A trap of the row's deck: its first version set the input source's second value from a vector
+made after the operating point, and the second run failed with ``&source: no such variable``,
+since ``tran`` makes a new current plot and the vector stays in the old one. The deck now keeps
+the value as text (``set source_value``), as the converter decks keep theirs.
+
 Loop benches and their simulator settings
 -----------------------------------------
 

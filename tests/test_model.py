@@ -113,6 +113,13 @@ class Environment(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.signoff_run(environment)
 
+    def test_code_and_bad_codes(self):
+        self.assertEqual(model.signoff_code({"SIGNOFF_CODE": "254.0"}), 254)
+        self.assertEqual(model.signoff_code({"SIGNOFF_CODE": "1"}), 1)
+        for bad in ({"SIGNOFF_CODE": "1.5"}, {"SIGNOFF_CODE": "256"}, {"SIGNOFF_CODE": "-1"}, {"SIGNOFF_CODE": ""}, {}):
+            with self.subTest(environment=bad), self.assertRaises((MeasureError, ValueError)):
+                model.signoff_code(bad)
+
     def test_mismatch_switch_from_the_header(self):
         folder = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, folder)
